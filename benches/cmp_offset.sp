@@ -1,0 +1,118 @@
+comparator offset, decision time and current on the ladder
+
+* The input is set by parameters, so each step of the control block reuses
+* this netlist after alterparam. The control block repeats the timing.
+.param tclk=62.5n tdel=20n hold=2
+.param center=0 span=48m cycles=16 overdrive=0
+
+* supplies, the comparator on its own source for its current
+VDD vdd 0 {vdd}
+VDDC vddc 0 {vdd}
+VREF vrefs 0 {vref}
+RREF vrefs vref 10
+
+* clock source and driver cell
+VCLK clks 0 PULSE(0 {vdd} {tdel-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+RCLK clks clkd 50
+XCKD clk clkd vdd 0 sg13g2_buf_4
+XCKI clkn clk vdd 0 sg13g2_inv_1
+
+* Differential input at 0.30 V common mode, a ramp over the cycles from
+* center-span/2 to center+span/2 after a hold, plus an overdrive that alternates
+* sign every cycle, changing at the falling clock edges.
+VCM cm 0 0.3
+VRP rp cm PWL(0 {(center-span/2)/2} {hold*tclk} {(center-span/2)/2} {(hold+cycles)*tclk} {(center+span/2)/2})
+VRN rn cm PWL(0 {-(center-span/2)/2} {hold*tclk} {-(center-span/2)/2} {(hold+cycles)*tclk} {-(center+span/2)/2})
+VSP sp rp PULSE({-overdrive/2} {overdrive/2} {tdel+tclk/2} 1n 1n {tclk-1n} {2*tclk})
+VSN sn rn PULSE({overdrive/2} {-overdrive/2} {tdel+tclk/2} 1n 1n {tclk-1n} {2*tclk})
+
+* adder node
+RQP sp qp 15k
+RQN sn qn 15k
+CQP qp 0 100f
+CQN qn 0 100f
+
+* Threshold-zero comparator on the ladder. The other two comparators are left
+* out to halve the run time. Their kickback on the input is common mode, and
+* the same nominal offset was found with them in place.
+XLAD vref 0 th tm tl ladder
+XCMP vddc 0 clk qp qn tm tm outp outn comparator
+
+* retiming flop and one gate on each output
+XFP fpq fpqn clkn outp vdd vdd 0 sg13g2_dfrbp_1
+XFN fnq fnqn clkn outn vdd vdd 0 sg13g2_dfrbp_1
+XGP gp outp vdd 0 sg13g2_inv_1
+XGN gn outn vdd 0 sg13g2_inv_1
+
+.control
+let tclk = 62.5e-9
+let tdel = 20e-9
+let hold = 2
+let tstart = hold*tclk
+save v(vdd) v(clk) v(outp)
+
+* coarse ramp, 3 mV a cycle over +-24 mV
+let center = 0
+let span = 48e-3
+let cycles = 16
+tran 5n 1.2u
+let vh = v(vdd)[0]/2
+let tx = -1
+meas tran tx when v(outp)=$&vh rise=1 td=$&tstart
+if tx > 0
+  let tedge = tdel + floor((tx - tdel)/tclk)*tclk
+  let vin = center - span/2 + span*(tedge - tstart)/(cycles*tclk)
+  let center = vin - span/cycles/2
+else
+  echo "no decision change in the coarse ramp"
+  quit
+end
+
+* fine ramp, 0.2 mV a cycle over +-2 mV about the coarse result
+let span = 4e-3
+let cycles = 20
+alterparam center = $&center
+alterparam span = 4m
+alterparam cycles = 20
+reset
+tran 5n 1.45u
+let vh = v(vdd)[0]/2
+let tx = -1
+meas tran tx when v(outp)=$&vh rise=1 td=$&tstart
+if tx > 0
+  let tedge = tdel + floor((tx - tdel)/tclk)*tclk
+  let vin = center - span/2 + span*(tedge - tstart)/(cycles*tclk)
+  let offset_mv = (vin - span/cycles/2)*1e3
+  print offset_mv
+else
+  echo "no decision change in the fine ramp"
+  quit
+end
+
+* 1 mV either side of the offset, decisions alternating
+let center = offset_mv*1e-3
+alterparam center = $&center
+alterparam span = 0
+alterparam overdrive = 1m
+reset
+save v(vdd) v(clk) v(outp) i(vddc)
+tran 5n 520n
+let vh = v(vdd)[0]/2
+let tup = tdel + 5*tclk - 1n
+let tdown = tdel + 6*tclk - 1n
+meas tran trise trig v(clk) val=$&vh rise=1 td=$&tup targ v(outp) val=$&vh rise=1 td=$&tup
+meas tran tfall trig v(clk) val=$&vh rise=1 td=$&tdown targ v(outp) val=$&vh fall=1 td=$&tdown
+let decision_ns = trise*1e9
+if tfall > trise
+  let decision_ns = tfall*1e9
+end
+print decision_ns
+
+* two edges into the run, six cycles, three of each decision
+let tfrom = tdel + 1*tclk
+let tto = tdel + 7*tclk
+meas tran iavg avg i(vddc) from=$&tfrom to=$&tto
+let idd_ua = -iavg*1e6
+print idd_ua
+.endc
+.end

@@ -1,0 +1,112 @@
+* clocking: clock drive, DWA, retiming and switch drive, own static CMOS
+
+.subckt clocking VDD VSS CLK RATE TRIM0 TRIM1 TRIM2 C0 C1 C2 C0B C1B C2B CLKQ DOUT0 DOUT1 DOUT2
++ U0 U1 U2 UB0 UB1 UB2 P0 P1 P2 PB0 PB1 PB2 RF RSL T0 T1 T2
+
+* clock drive
+XICB CLK CLKB VDD VSS rt_inv wn=1u wp=2u
+XICD CLKB CLKD VDD VSS rt_inv wn=1u wp=2u
+XICQ CLKB CLKQ VDD VSS rt_inv wn=2u wp=4u
+XCWB CLKB VSS cparasitic c=15f
+XCWD CLKD VSS cparasitic c=25f
+XCWQ CLKQ VSS cparasitic c=20f
+
+* static controls
+XIRS RATE RSL VDD VSS rt_inv wn=0.5u wp=1u
+XIRF RSL RF VDD VSS rt_inv wn=0.5u wp=1u
+XIT0 TRIM0 T0B VDD VSS rt_inv wn=0.5u wp=1u
+XIT1 TRIM1 T1B VDD VSS rt_inv wn=0.5u wp=1u
+XIT2 TRIM2 T2B VDD VSS rt_inv wn=0.5u wp=1u
+XBT0 T0B T0 VDD VSS rt_inv wn=0.5u wp=1u
+XBT1 T1B T1 VDD VSS rt_inv wn=0.5u wp=1u
+XBT2 T2B T2 VDD VSS rt_inv wn=0.5u wp=1u
+
+* Retiming. The latches are open while CLK is low, so the DAC moves on the falling
+* edge and holds through the next decision. The comparators' SR latches keep their
+* outputs until after the rising edge, which gives the hold margin.
+XLD0 C0 P0 PB0 CLKB CLKD VDD VSS rt_latch
+XLD1 C1 P1 PB1 CLKB CLKD VDD VSS rt_latch
+XLD2 C2 P2 PB2 CLKB CLKD VDD VSS rt_latch
+XOD0 PB0 DOUT0 VDD VSS rt_inv wn=0.5u wp=1u
+XOD1 PB1 DOUT1 VDD VSS rt_inv wn=0.5u wp=1u
+XOD2 PB2 DOUT2 VDD VSS rt_inv wn=0.5u wp=1u
+
+* DWA pointer (S1 S0), rising-edge flops, state 3 acts as state 0
+* The pointer has no reset, so every state must lead back into the rotation.
+XFS0M NS0 M0 M0B CLKB CLKD VDD VSS rt_latch
+XFS0S M0 S0 S0B CLKD CLKB VDD VSS rt_latch
+XFS1M NS1 M1 M1B CLKB CLKD VDD VSS rt_latch
+XFS1S M1 S1 S1B CLKD CLKB VDD VSS rt_latch
+
+* pointer one-hot
+XE1 S1 S0B E1 VDD VSS rt_nor2
+XE2 S1B S0 E2 VDD VSS rt_nor2
+XE0 E1 E2 E0 VDD VSS rt_nor2
+XE0B E0 E0B VDD VSS rt_inv wn=0.5u wp=1u
+XE1B E1 E1B VDD VSS rt_inv wn=0.5u wp=1u
+XE2B E2 E2B VDD VSS rt_inv wn=0.5u wp=1u
+
+* N mod 3 from the thermometer code
+XMD1 C0B C1 MOD1 VDD VSS rt_nor2
+XMD2 C1B C2 MOD2 VDD VSS rt_nor2
+XMD0 MOD1 MOD2 MOD0 VDD VSS rt_nor2
+
+* next pointer, (S + N) mod 3
+XN0A MOD1 NS0 E0 E0B VDD VSS rt_tgate
+XN0B MOD0 NS0 E1 E1B VDD VSS rt_tgate
+XN0C MOD2 NS0 E2 E2B VDD VSS rt_tgate
+XN1A MOD2 NS1 E0 E0B VDD VSS rt_tgate
+XN1B MOD1 NS1 E1 E1B VDD VSS rt_tgate
+XN1C MOD0 NS1 E2 E2B VDD VSS rt_tgate
+
+* rotation, unit j takes C((j - S) mod 3)
+XR0A C0 NU0 E0 E0B VDD VSS rt_tgate
+XR0B C2 NU0 E1 E1B VDD VSS rt_tgate
+XR0C C1 NU0 E2 E2B VDD VSS rt_tgate
+XR1A C1 NU1 E0 E0B VDD VSS rt_tgate
+XR1B C0 NU1 E1 E1B VDD VSS rt_tgate
+XR1C C2 NU1 E2 E2B VDD VSS rt_tgate
+XR2A C2 NU2 E0 E0B VDD VSS rt_tgate
+XR2B C1 NU2 E1 E1B VDD VSS rt_tgate
+XR2C C0 NU2 E2 E2B VDD VSS rt_tgate
+
+* main DAC drive, both phases from equal inverters so the commutation stays symmetric
+XLU0 NU0 U0 UB0 CLKB CLKD VDD VSS rt_latch wo=1u
+XLU1 NU1 U1 UB1 CLKB CLKD VDD VSS rt_latch wo=1u
+XLU2 NU2 U2 UB2 CLKB CLKD VDD VSS rt_latch wo=1u
+.ends clocking
+
+* static latch, open while G is high, Q and QB from equal output inverters
+.subckt rt_latch D Q QB G GB VDD VSS wo=0.5u
+XTN D G X VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTP D GB X VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIX X Y VDD VSS rt_inv wn=0.5u wp=1u
+
+* feedback, off while the input gate conducts
+XFP1 FP Y VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XFP2 X G FP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XFN2 X GB FN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XFN1 FN Y VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+XOQ Y Q VDD VSS rt_inv wn={wo} wp={2*wo}
+XOB X QB VDD VSS rt_inv wn={wo} wp={2*wo}
+.ends rt_latch
+
+* PMOS twice the NMOS width for about equal edges
+.subckt rt_inv A Y VDD VSS wn=0.5u wp=1u
+XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
+XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
+.ends rt_inv
+
+* series PMOS at four times the NMOS width
+.subckt rt_nor2 A B Y VDD VSS
+XNA Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XNB Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPA PM A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XPB Y B PM VDD sg13_lv_pmos w=2u l=0.13u ng=1
+.ends rt_nor2
+
+.subckt rt_tgate A Y G GB VDD VSS
+XN A G Y VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XP A GB Y VDD sg13_lv_pmos w=1u l=0.13u ng=1
+.ends rt_tgate

@@ -1,0 +1,25 @@
+* dac: three-unit NRZ resistor feedback DAC, both summing nodes of each side
+
+.subckt dac VREF VSS U0 U1 U2 UB0 UB1 UB2 GP GN AP AN
+XU0G VREF VSS U0 UB0 GP GN VSS dacleg
+XU1G VREF VSS U1 UB1 GP GN VSS dacleg
+XU2G VREF VSS U2 UB2 GP GN VSS dacleg
+XU0A VREF VSS U0 UB0 AP AN VSS dacleg
+XU1A VREF VSS U1 UB1 AP AN VSS dacleg
+XU2A VREF VSS U2 UB2 AP AN VSS dacleg
+.ends dac
+
+* One unit into one pair of nodes. Both resistors stay on VREF and VSS and the
+* switches only steer their far ends, which sit at the 0.25 V summing nodes, so
+* every switch keeps at least 0.8 V of gate drive. U high puts VSS on the P node.
+.subckt dacleg VREF VSS U UB P N SUB
+* 3 x 253.4k = n2 R, the input resistor's value, same unit as the network
+XRREF VREF XREF SUB rppd w=1u l=986u b=0
+XRSS VSS XSS SUB rppd w=1u l=986u b=0
+
+* 4u/0.13u: about 0.15% of a unit at ss, -40 C, 1.08 V
+XM1 XREF UB P SUB sg13_lv_nmos w=4u l=0.13u ng=2
+XM2 XREF U N SUB sg13_lv_nmos w=4u l=0.13u ng=2
+XM3 XSS U P SUB sg13_lv_nmos w=4u l=0.13u ng=2
+XM4 XSS UB N SUB sg13_lv_nmos w=4u l=0.13u ng=2
+.ends dacleg

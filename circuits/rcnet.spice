@@ -1,0 +1,69 @@
+* rcnet: single-amplifier loop-filter network, both sides
+* GP/GN go to the OTA inputs, YP/YN are the OTA outputs, AP/AN the inner nodes.
+* R = 20k and Cu = Ts/(16 R) at 16 MS/s. C1 = C2 = (13 + TRIM) Cu, doubled by the slow bank.
+
+.subckt rcnet VINP VINN GP GN AP AN YP YN VSS RSL T0 T1 T2
+
+* input resistors, n2 R = 84.5k as three 253.4k units like the DAC legs
+XRIGP1 VINP GP VSS rppd w=1u l=986u b=0
+XRIGP2 VINP GP VSS rppd w=1u l=986u b=0
+XRIGP3 VINP GP VSS rppd w=1u l=986u b=0
+XRIAP1 VINP AP VSS rppd w=1u l=986u b=0
+XRIAP2 VINP AP VSS rppd w=1u l=986u b=0
+XRIAP3 VINP AP VSS rppd w=1u l=986u b=0
+XRIGN1 VINN GN VSS rppd w=1u l=986u b=0
+XRIGN2 VINN GN VSS rppd w=1u l=986u b=0
+XRIGN3 VINN GN VSS rppd w=1u l=986u b=0
+XRIAN1 VINN AN VSS rppd w=1u l=986u b=0
+XRIAN2 VINN AN VSS rppd w=1u l=986u b=0
+XRIAN3 VINN AN VSS rppd w=1u l=986u b=0
+
+* shunt between the inner nodes, 2 n1 R = 32.2k
+XRSH AP AN VSS rppd w=1u l=124.9u b=0
+
+* integrating capacitors, P side
+XC1P GP AP VSS RSL T0 T1 T2 capbank
+XC2P AP YP VSS RSL T0 T1 T2 capbank
+
+* integrating capacitors, N side
+XC1N GN AN VSS RSL T0 T1 T2 capbank
+XC2N AN YN VSS RSL T0 T1 T2 capbank
+
+* wire loads of the summing and inner nodes
+XCWGP GP VSS cparasitic c=30f
+XCWGN GN VSS cparasitic c=30f
+XCWAP AP VSS cparasitic c=30f
+XCWAN AN VSS cparasitic c=30f
+XCWYP YP VSS cparasitic c=20f
+XCWYN YN VSS cparasitic c=20f
+.ends rcnet
+
+* One capacitor of the network: a fast bank always on and a slow bank added by RSL.
+* Each bank is 13 base units and 1, 2, 4 trim units of Cu = 0.195p.
+* The switches sit on the LO side, which is always a node near 0.25 V, so that the
+* NMOS keeps 0.8 V of gate drive at 1.08 V.
+.subckt capbank LO HI VSS RSL T0 T1 T2
+XBF LO HI VSS T0 T1 T2 capunits
+XSR LO SL VSS RSL VSS swcap
+XBS SL HI VSS T0 T1 T2 capunits
+.ends capbank
+
+.subckt capunits LO HI VSS T0 T1 T2
+* base, 13 Cu, MIM top plate on the HI side
+XCB HI LO cap_cmim w=11.36u l=11.36u m=13
+
+* trim units 1, 2, 4 Cu
+XCT0 HI L0 cap_cmim w=11.36u l=11.36u m=1
+XCT1 HI L1 cap_cmim w=11.36u l=11.36u m=2
+XCT2 HI L2 cap_cmim w=11.36u l=11.36u m=4
+XS0 LO L0 VSS T0 VSS swcap
+XS1 LO L1 VSS T1 VSS swcap
+XS2 LO L2 VSS T2 VSS swcap
+.ends capunits
+
+* Bank switch: 20u/0.13u gives about 70 ohm at ss, -40 C, 1.08 V, so R_on C stays
+* under 0.3 ns for a whole 3.9p bank. Kept the same for every unit to avoid a
+* code-dependent zero.
+.subckt swcap A B VSS G SUB
+XM A G B SUB sg13_lv_nmos w=20u l=0.13u ng=4
+.ends swcap
