@@ -50,11 +50,11 @@ XDAN1 an dacm 0 rppd w=1u l=986u b=0
 XDAN2 an dacm 0 rppd w=1u l=986u b=0
 XDAN3 an dacm 0 rppd w=1u l=986u b=0
 
-* adder load, 60k from each output to the 0.3 V quantizer node
-VQ qs 0 0.3
-RQ qs q 10
-XADP yp q 0 rppd w=1u l=232u b=0
-XADN yn q 0 rppd w=1u l=232u b=0
+* adder as the next stage, direct-path units held at one code
+VPH ph 0 {vdd}
+XADD yp yn vref 0 ph 0 0 0 ph ph qp qn adder
+XCQP qp 0 cparasitic c=60f
+XCQN qn 0 cparasitic c=60f
 
 * Loop opened for AC at the OTA inputs: the inductors keep the closed-loop
 * operating point and the capacitors carry the test signal.

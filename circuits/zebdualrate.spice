@@ -19,6 +19,10 @@ XCMP2 VDD VSS CLKQ QP QN TH TL C2 C2B comparator
 XCLK VDD VSS CLK RATE TRIM0 TRIM1 TRIM2 C0 C1 C2 C0B C1B C2B CLKQ DOUT0 DOUT1 DOUT2
 + U0 U1 U2 UB0 UB1 UB2 P0 P1 P2 PB0 PB1 PB2 RF RSL T0 T1 T2 clocking
 
+* reference decoupling, 2 pF against the switching transients of the DAC and
+* direct-path units
+XCREF VREF VSS cap_cmim w=36.4u l=36.4u
+
 XCWU0 U0 VSS cparasitic c=25f
 XCWU1 U1 VSS cparasitic c=25f
 XCWU2 U2 VSS cparasitic c=25f
