@@ -8,6 +8,8 @@ RREF vrefs vref 10
 * clock, 50 ohm, 200 ps edges, rising at k T
 VCLK clks 0 PULSE(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
 RCLK clks clk 50
+* clock pin wire and pad
+XCPAD clk 0 cparasitic c=50f
 
 * static pins: fast rate, code 3
 VRATE rate 0 {vdd}

@@ -12,6 +12,8 @@ RINN vinns vinn 100
 * clock through 50 ohm, 200 ps edges, rising at k period
 VCLK clks 0 PULSE(0 {vdd} {period} 0.2n 0.2n {period/2 - 0.2n} {period})
 RCLK clks clk 50
+* pad and bond wire on the clock pin
+XCPAD clk 0 cparasitic c=20f
 
 VRATE rate 0 {vdd*rateon}
 VT0 trim0 0 {vdd*bit0}

@@ -23,6 +23,9 @@ XCLK VDD VSS CLK RATE TRIM0 TRIM1 TRIM2 C0 C1 C2 C0B C1B C2B CLKQ DOUT0 DOUT1 DO
 * direct-path units
 XCREF VREF VSS cap_cmim w=36.4u l=36.4u
 
+* clock input wire, which also keeps the driver's node from being a sub-picosecond pole
+XCWCLK CLK VSS cparasitic c=30f
+
 XCWU0 U0 VSS cparasitic c=25f
 XCWU1 U1 VSS cparasitic c=25f
 XCWU2 U2 VSS cparasitic c=25f
