@@ -22,25 +22,39 @@ A second cause was the transient step. With `.tran 0.1n` ngspice caps its intern
 0.1 ns. The benches now give a 1 ns print step and a 2 ns maximum step and let the error
 control take smaller steps at the edges.
 
-## Timestep too small at a rising clock edge
+## Timestep too small in the modulator run at ff_cold
 
-The first 289-cycle run at tt stopped at 12.375 us with "Timestep too small ... trouble with
-node vref". We added 2 pF of MIM from VREF to VSS at the top level, since VREF reached the
-ladder, every DAC and direct-path unit and the CMFB reference through the bench's 10 Ω with
-nothing but the resistors' parasitics. The run then completed at tt, but the whole sign-off
-run stopped at ff_cold at 2.75 us the same way.
+This one is still open. The whole-circuit run stops with ngspice's "Timestep too small",
+naming vref, vinp or clk as the node in trouble, always within a nanosecond of a rising
+clock edge, where the comparators regenerate. It happens most at ff_cold. Three attempts are
+recorded:
 
-Every stop was exactly on a rising clock edge, and the named node (vref, and vinp in one
-trial) changed with small changes of the options, so it was not the cause. Raising the
-Newton limit (itl4), a shunt on every node (rshunt) or merging close breakpoints (minbreak)
-did not help. The cause was the clock node: the bench's 50 Ω source drove a single inverter
-gate, a pole of about 0.15 ps, and the step control could not get past the corner of the
-ramp. The comparator bench had met the same on its clock driver.
+1. The first 289-cycle run at tt stopped at 12.375 us. We added 2 pF of MIM from VREF to VSS
+   at the top level, since VREF fed the ladder, every DAC and direct-path unit and the CMFB
+   reference through the bench's 10 Ω with only the resistors' parasitics on it. The tt run
+   then completed and decoded exactly 0.5 of full scale, but the whole sign-off run stopped
+   at ff_cold at 2.75 us.
+2. The clock node was a pole of about 0.15 ps (50 Ω into one inverter gate), and the
+   comparator bench had stopped on its clock driver too. The top level now carries the clock
+   input wire as a 30 fF wire load and the benches put 20 fF of pad on the clock pin. With an
+   ideal 50 fF on the pin, all four corners ran their 289 cycles in ngspice outside CI, but
+   the next whole sign-off run, with the wire loads, stopped at ff_cold at 7.81 us.
+3. The comparators' SR latches sat metastable at mid-supply after the operating point, and
+   everything behind them started at mid-level. The DC benches now start the latches at a
+   code of 0 with `.ic`. With the revised comparator, the ff_cold run then stopped at 0.63 us.
 
-Fix: the top level carries the clock input wire as a 30 fF wire load, and the benches add
-20 fF of pad on the clock pin. With 50 fF on the node, the four corners ran their 289 cycles
-with no stop (ngspice on the sign-off decks of the failed run, outside CI). The VREF
-decoupling stays, as the reference of a switched-resistor DAC wants it anyway.
+Options tried on the stopped decks without success: a higher Newton limit (itl4), a shunt on
+every node (rshunt), a larger breakpoint merge (minbreak), trapezoidal integration, the KLU
+solver, gmin, trtol and abstol. Isolating the ladder from VREF, ideal capacitors on the ladder
+taps, a 1 pF pad on VREF, VINP and VINN, and 0.1 fF from every node to ground (cshunt) moved
+the stop but did not remove it. A reltol of 1e-4 instead of 1e-3 had not stopped after
+15 minutes on a loaded machine, but had not finished either, so it is no fix yet.
+
+The same stop hit the comparator bench in 2 of 30 mismatch samples, within 2 ns of a rising
+edge. There, 0.1 fF from every node to ground (`cshunt=1e-16` in the sign-off options) and
+1 pF of pad on the clock driver and VREF nodes of the bench cleared the samples tried.
+
+The row `dc_fast` stays in `signoff/pending` until the run completes at every corner.
 
 ## Shunt of the network from the plan
 
