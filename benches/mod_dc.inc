@@ -26,11 +26,6 @@ CL0 dout0 0 10f
 CL1 dout1 0 10f
 CL2 dout2 0 10f
 
-* The comparators' SR latches have no reset, and the operating point leaves them
-* metastable at mid-supply. Start them at a code of 0, as a powered-up part would
-* after any first clock.
-.ic v(xdut.c0)=0 v(xdut.c1)=0 v(xdut.c2)=0 v(xdut.c0b)={vdd} v(xdut.c1b)={vdd} v(xdut.c2b)={vdd}
-
 * The figures are cycle averages and decisions, so reltol 1e-3 is enough and halves the run.
 .options reltol=1e-3
 .tran 1n {(settle + cycles + 1)*period + period} 0 2n

@@ -1,37 +1,34 @@
-* comparator: PMOS-input StrongARM with signal and reference pairs, NOR SR latch
+* comparator: PMOS-input StrongARM with signal and reference pairs, NAND SR latch
 
 .subckt comparator VDD VSS CLK INP INN REFP REFN OUTP OUTN
 * evaluation clock, low while CLK is high
 XCKI CLKB CLK VDD VSS sg13g2_inv_2
 
-* Tail, 1u/0.5u so that it limits the current and the pairs decide at a low
-* overdrive. The latch offset is divided by the pair gain, which falls with
-* overdrive, and a full-size tail doubled the offset sigma.
-XMT TAIL CLKB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+* tail
+XMT TAIL CLKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
-* Input pairs. DB gains when (INP-INN) > (REFP-REFN). All four are equal so
-* that the reference pair scales one to one, and 2 um2 each keeps their part
-* of the offset near 3 mV while the gate stays near 20 fF.
-XM1 DA INP TAIL VDD sg13_lv_pmos w=8u l=0.25u ng=4
-XM2 DB INN TAIL VDD sg13_lv_pmos w=8u l=0.25u ng=4
-XM3 DB REFP TAIL VDD sg13_lv_pmos w=8u l=0.25u ng=4
-XM4 DA REFN TAIL VDD sg13_lv_pmos w=8u l=0.25u ng=4
+* Input pairs. Node DB gains when (INP-INN) > (REFP-REFN). The four devices
+* are equal so that the reference pair scales one to one.
+XM1 DA INP TAIL VDD sg13_lv_pmos w=4u l=0.5u ng=2
+XM2 DB INN TAIL VDD sg13_lv_pmos w=4u l=0.5u ng=2
+XM3 DB REFP TAIL VDD sg13_lv_pmos w=4u l=0.5u ng=2
+XM4 DA REFN TAIL VDD sg13_lv_pmos w=4u l=0.5u ng=2
 
-* Cross-coupled latch. DA and DB are not reset. They discharge through XM5
-* and XM6 to about one PMOS threshold, which takes the PMOS turn-on out of the
-* integration and lowers the share of XM5 and XM6 in the offset by a quarter.
+* cross-coupled latch
 XM5 XN XP DA VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XM6 XP XN DB VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XM7 XN XP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XM8 XP XN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* output reset while CLK is low
-XMR1 XN CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMR2 XP CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* reset to VSS while CLK is low
+XMR1 DA CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMR2 DB CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMR3 XN CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMR4 XP CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* Two inverters before the latch. With one, the latch's state-dependent input
-* capacitance reached XP and XN through the Miller capacitance and gave 1 mV
-* of hysteresis.
+* Two inverters before the latch. With one, the NAND latch's state-dependent
+* input capacitance reached XP and XN through the Miller capacitance and gave
+* 1 mV of hysteresis.
 XBP SETB XP VDD VSS sg13g2_inv_1
 XBN RESETB XN VDD VSS sg13g2_inv_1
 XB2P SET SETB VDD VSS sg13g2_inv_1
