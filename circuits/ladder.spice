@@ -9,7 +9,7 @@ XRL TM TL VSS rppd w=1u l=23.08u b=0
 XRB TL VSS VSS rppd w=1u l=209.9u b=0
 
 * tap decoupling
-XCH TH VSS cap_cmim w=13u l=13u
+XCH TH VSS cap_cmim w=13u l=13u ; 0.25 pF against the reference-pair kickback
 XCM TM VSS cap_cmim w=13u l=13u
 XCL TL VSS cap_cmim w=13u l=13u
 

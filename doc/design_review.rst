@@ -41,7 +41,8 @@ cases, S1 from a second reading of the plan and S2 found while deriving the netw
      - serious
      - Every DAC and direct-path unit keeps its resistors on VREF and VSS and steers their far
        ends with NMOS switches on nodes near 0.25 V (DAC) and 0.30 V (adder).
-     - ``dac_match`` prints ``switch_drop_pct`` at every corner. ``dc_fast`` at ss_cold.
+     - ``dac_match`` prints ``switch_drop_pct`` (at tt in CI, where its row draws mismatch, and
+       at the other corners by ``signoff sim``, in the README). ``dc_fast`` at ss_cold.
    * - R5
      - One 512-cycle record cannot settle a 3 dB agreement between model and transistors.
      - serious

@@ -20,12 +20,36 @@ ngspice subcircuit on the kit's sg13_lv MOS, rppd resistors and cap_cmim capacit
 
 ## Results
 
-Figures are from the schematic (with junction areas and estimated wire loads), from the run
-named in the last column. Rows and limits are the specification's.
+Every figure below is from the schematic (junction areas and estimated wire loads, no
+layout yet) and comes from one run: `.ci/run` on a clean clone of commit be928c4, which ran
+`signoff run signoff/zebdualrate.toml` and ended SIGNOFF OPEN. The two figures marked (a) are
+from `signoff sim signoff/zebdualrate.toml dac_match --corner CORNER` on the same commit.
+Limits are the specification's.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Run |
-|---|---|---|---|---|---|---|
-| RESULTS | | | | | | |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| OTA unity-gain frequency, 16 MS/s, MHz | 113.8 | 87.0 | 84.9 | 151.4 | at least 60 |
+| OTA DC gain, 16 MS/s, dB | 63.0 | 58.8 | 65.2 | 64.4 | at least 50 |
+| OTA DC gain, 8 MS/s, dB | 64.5 | 61.3 | 66.2 | 65.9 | at least 50 |
+| Differential phase margin, 16 / 8 MS/s, deg | 75.0 / 62.1 | 79.2 / 66.0 | 81.1 / 67.1 | 69.0 / 56.7 | at least 45 |
+| CMFB phase margin, 16 / 8 MS/s, deg | 70.5 / 64.0 | 71.1 / 65.7 | 73.1 / 66.5 | 68.1 / 60.9 | at least 45 |
+| Bias current after supply ramp, µA | 20.8 | 23.4 | 12.3 | 20.6 | at least 5 |
+| DAC unit error sigma, 30 samples, % | 0.023 | | | | at most 0.5 |
+| DAC switch drop, % of a unit | 0.11 | 0.17 to 0.18 (a) | 0.17 to 0.20 (a) | 0.08 (a) | |
+| Comparator offset sigma, mV | 8.41 over 29 of 30 samples, open | | | | at most 10 |
+| DC input at half scale, 16 MS/s, % FS error | 0.00 | 0.00 | 0.00 | run stops, open | at most 2 |
+| DC input at half scale, 8 MS/s, % FS error | 0.00 | | | | at most 2 |
+| Supply current, 16 MS/s, mA | 0.315 | 0.348 | 0.187 | | at most 1.2 (stretch 0.8) |
+| Supply current, 8 MS/s, mA | 0.179 | | | | |
+| TRIM code chosen | 3 | 0 | 0 | 7 | |
+| Loop delay to the DAC switch, Ts | 0.507 | 0.511 | 0.511 | | |
+| OTA output range at half-scale DC, V | 0.27 to 0.74 | 0.29 to 0.73 | 0.29 to 0.71 | | 0.2 to 0.8 |
+| Retiming and DWA check failures | 0 | 0 | 0 | 0 | 0 |
+
+The model rows (SNDR and agreement), the output logic and the drawn core are not built yet.
+`signoff/pending` lists them with every other open item, among them the two rows marked open
+above, whose ngspice runs stop with "timestep too small" (one mismatch sample of the
+comparator bench, and the ff_cold modulator run).
 
 ## Pins
 

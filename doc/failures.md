@@ -40,8 +40,11 @@ recorded:
    ideal 50 fF on the pin, all four corners ran their 289 cycles in ngspice outside CI, but
    the next whole sign-off run, with the wire loads, stopped at ff_cold at 7.81 us.
 3. The comparators' SR latches sat metastable at mid-supply after the operating point, and
-   everything behind them started at mid-level. The DC benches now start the latches at a
-   code of 0 with `.ic`. With the revised comparator, the ff_cold run then stopped at 0.63 us.
+   everything behind them started at mid-level. Starting the latches at a code of 0 with
+   `.ic` let one stopped ff_cold deck finish. With the revised comparator (see the comparator
+   notes) the ff_cold run still stopped at 0.63 us, and a clean-clone CI run of the revision
+   stopped every DC run, at tt too. The first-cut comparator went back into the loop, and
+   the `.ic` went with the revision, since it had not been tried with the first cut.
 
 Options tried on the stopped decks without success: a higher Newton limit (itl4), a shunt on
 every node (rshunt), a larger breakpoint merge (minbreak), trapezoidal integration, the KLU
@@ -50,9 +53,9 @@ taps, a 1 pF pad on VREF, VINP and VINN, and 0.1 fF from every node to ground (c
 the stop but did not remove it. A reltol of 1e-4 instead of 1e-3 had not stopped after
 15 minutes on a loaded machine, but had not finished either, so it is no fix yet.
 
-The same stop hit the comparator bench in 2 of 30 mismatch samples, within 2 ns of a rising
-edge. There, 0.1 fF from every node to ground (`cshunt=1e-16` in the sign-off options) and
-1 pF of pad on the clock driver and VREF nodes of the bench cleared the samples tried.
+The same stop hit the comparator bench in 1 or 2 of 30 mismatch samples, within 2 ns of a
+rising edge. There, 0.1 fF from every node to ground (cshunt) and 1 pF of pad on the clock
+driver and VREF nodes of the bench cleared some samples but not all, so neither is kept.
 
 The row `dc_fast` stays in `signoff/pending` until the run completes at every corner.
 

@@ -64,10 +64,10 @@ select, its complement and DOUT in every cycle (216 checks).
 ## Loop delay
 
 `mod_dc_fast` measures the time from the rising CLK edge to the DAC select of unit 0 crossing
-VDD/2. In the whole sign-off run of the first cut this was 0.507 Ts at tt and 0.506 to
-0.511 Ts at the other corners, so the latch and driver add 0.4 to 0.7 ns to the half period.
-The adder pole comes on top of this. The loop coefficients are designed for 0.53 Ts in total,
-and the model will take the measured delay (listed in `signoff/pending`).
+VDD/2. In the CI run of commit be928c4 this was 0.507 Ts at tt, 0.511 Ts at ss_hot and
+ss_cold, and 0.503 Ts at tt in the slow rate, so the latch and driver add 0.4 to 0.7 ns to
+the half period. The adder pole comes on top of this. The loop coefficients are designed for
+0.53 Ts in total, and the model will take the measured delay (listed in `signoff/pending`).
 
 ## Trim code
 
