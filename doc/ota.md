@@ -35,7 +35,7 @@ The bias block is a beta multiplier (K = 8, 6.8k rppd) with 20 uA in each branch
 
 ## Benches
 
-All three benches load the OTA with its real network: rcnet with the TRIM code computed from the corner's sheet values, three 253k units per summing node for the DAC legs, and a 60k rppd from each output to a 0.3 V node for the adder. The DAC units return to a VREF/2 node in the bench, which is the average of the DAC levels, so the summing nodes sit at 0.25 V as they do in the running modulator. The OTA is biased by the bias block, with RATE and RSL set from {rate}.
+ota_ac and ota_stb load the OTA with its real network: rcnet with the TRIM code computed from the corner's sheet values, three 253k units per summing node for the DAC legs, and the adder itself with its direct-path units held at one code and 60 fF of comparator load on each of its outputs. The DAC units return to a VREF/2 node in the bench, which is the average of the DAC levels, so the summing nodes sit at 0.25 V as they do in the running modulator. The OTA is biased by the bias block, with RATE and RSL set from {rate}.
 
 ota_ac opens the loop for AC at the OTA inputs. A 1 GH inductor from each summing node keeps the closed-loop operating point, and a 1 F capacitor carries the test signal. It prints the open-loop gain at 10 Hz, the unity-gain frequency, the output common mode and the OTA supply current (IB diode included).
 
@@ -45,7 +45,7 @@ bias_start ramps VDD and RATE from 0 V to VDD in 10 us, waits 10 us, and average
 
 ## Results
 
-Each figure comes from `signoff sim signoff/zebdualrate.toml BENCH --corner CORNER` on the schematic. Rate 1 is 16 MS/s.
+Each figure comes from `signoff sim signoff/zebdualrate.toml BENCH --corner CORNER` on the schematic, run while the benches still modelled the adder as a 60k rppd from each output to a 0.3 V node. With the real adder (38.9k to the quantizer node) the CI run of commit be928c4 gave the figures in the README, which differ from these by up to 2 MHz, 0.8 dB and 3.5 degrees. Rate 1 is 16 MS/s.
 
 | Figure | Rate | tt | ss_hot | ss_cold | ff_cold | Row |
 |---|---|---|---|---|---|---|
