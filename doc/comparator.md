@@ -43,11 +43,17 @@ comparator bench alone it put the outer thresholds within 2 mV of ±60 mV at all
 (three-comparator deck run by hand outside the sign-off command) and gave an offset sigma of
 3.19 mV over 29 of 30 mismatch samples at tt (`signoff sim signoff/zebdualrate.toml
 cmp_offset --corner tt --samples 30`). The thirtieth sample stopped with "timestep too
-small".
+small". With a 2 ns step limit in every transient and `.option rshunt=1e12` in the deck, a
+later run of the same bench finished all 30 samples with a sigma of 3.16 mV (mean
++0.57 mV, range -4.78 to +7.82 mV). That bench setting is not in the project yet, because
+it belongs to the revision, and it was not tried on the first cut.
 
 In the whole modulator the revision stopped every DC run with "timestep too small" within a
 nanosecond of a rising clock edge, at tt as well as at ff_cold (CI run of the revision on a
-clean clone), so the first cut is back in the loop and the revision is listed in
+clean clone), and a scratch copy of the project with the revision stopped `mod_dc_fast` at tt at 1.06 us.
+Putting the DA and DB reset switches back, `maxord=1` or `trtol=1` only moved the stop
+(3.44, 3.88 and 5.38 us), always on or about 1 ns after a rising edge. So the first cut is
+back in the loop and the revision is listed in
 `signoff/pending` (`quantizer_kickback`).
 
 ## Bench
