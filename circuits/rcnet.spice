@@ -18,8 +18,9 @@ XRIAN1 VINN AN VSS rppd w=1u l=986u b=0
 XRIAN2 VINN AN VSS rppd w=1u l=986u b=0
 XRIAN3 VINN AN VSS rppd w=1u l=986u b=0
 
-* shunt between the inner nodes, 2 n1 R = 32.2k
-XRSH AP AN VSS rppd w=1u l=124.9u b=0
+* Shunt between the inner nodes, 2 k R = 40k. With the DAC legs on node a it
+* makes n1 R to the differential ground.
+XRSH AP AN VSS rppd w=1u l=155u b=0
 
 * integrating capacitors, P side
 XC1P GP AP VSS RSL T0 T1 T2 capbank
