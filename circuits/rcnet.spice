@@ -29,14 +29,6 @@ XC2P AP YP VSS RSL T0 T1 T2 capbank
 * integrating capacitors, N side
 XC1N GN AN VSS RSL T0 T1 T2 capbank
 XC2N AN YN VSS RSL T0 T1 T2 capbank
-
-* wire loads of the summing and inner nodes
-XCWGP GP VSS cparasitic c=30f
-XCWGN GN VSS cparasitic c=30f
-XCWAP AP VSS cparasitic c=30f
-XCWAN AN VSS cparasitic c=30f
-XCWYP YP VSS cparasitic c=20f
-XCWYN YN VSS cparasitic c=20f
 .ends rcnet
 
 * One capacitor of the network: a fast bank always on and a slow bank added by RSL.

@@ -11,8 +11,18 @@ class RecordError(Exception):
     pass
 
 
+# header lines that a tone record may add after cycles
+OPTIONAL_KEYS = ("tone_cycles",)
+
+
 def read_record(text):
     """Parse a record: a title, input_fs, settle, cycles, one 'index ones' line a cycle, then 'end'."""
+    header, ones = read_full_record(text)
+    return header["input_fs"], ones
+
+
+def read_full_record(text):
+    """The header as a dict (with any optional lines) and the ones of every cycle after settling."""
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     if not lines or lines[0] != "zebdualrate dout record":
         raise RecordError("not a DOUT record (title line missing)")
@@ -22,10 +32,26 @@ def read_record(text):
         if len(words) != 2 or words[0] != key:
             raise RecordError(f"header line '{line}' should give {key}")
         header[key] = _number(words[1], line)
+    if len(header) != 3:
+        raise RecordError("record is truncated (header incomplete)")
     settle, cycles = int(header["settle"]), int(header["cycles"])
     if settle != header["settle"] or cycles != header["cycles"] or settle < 0 or cycles < 1:
         raise RecordError("settle and cycles must be whole numbers, cycles at least 1")
-    body = lines[4:]
+    header["settle"], header["cycles"] = settle, cycles
+
+    # optional lines, each a whole number at least 1
+    position = 4
+    while position < len(lines) and lines[position].split()[0] in OPTIONAL_KEYS:
+        words = lines[position].split()
+        if len(words) != 2 or words[0] in header:
+            raise RecordError(f"header line '{lines[position]}' is garbled or repeated")
+        value = _number(words[1], lines[position])
+        if value != int(value) or value < 1:
+            raise RecordError(f"{words[0]} must be a whole number, at least 1")
+        header[words[0]] = int(value)
+        position += 1
+
+    body = lines[position:]
     if not body or body[-1] != "end":
         raise RecordError("record is truncated (no end line)")
     body = body[:-1]
@@ -42,7 +68,7 @@ def read_record(text):
         if count not in (0, 1, 2, 3):
             raise RecordError(f"cycle {expected} has {words[1]} ones, not 0 to 3")
         ones.append(int(count))
-    return header["input_fs"], ones[settle:]
+    return header, ones[settle:]
 
 
 def _number(word, line):
