@@ -47,7 +47,8 @@ VYP yp 0 0.5
 VYN yn 0 0.5
 XCL clkq 0 cparasitic c=60f
 
-.tran 1n 1550n 0 2n
+* step limit: a quarter of a clock edge at most (design failure notes)
+.tran 1n 1550n 0 0.5n
 .save v(vdd) v(u0) v(u1) v(u2) v(ub0) v(ub1) v(ub2) v(dout0) v(dout1) v(dout2) v(p0) v(pb0) v(clk) v(u0)
 
 .control

@@ -22,45 +22,67 @@ A second cause was the transient step. With `.tran 0.1n` ngspice caps its intern
 0.1 ns. The benches now give a 1 ns print step and a 2 ns maximum step and let the error
 control take smaller steps at the edges.
 
-## Timestep too small in the modulator run at ff_cold
+## Timestep too small at rising clock edges
 
-This one is still open. The whole-circuit run stops with ngspice's "Timestep too small",
-naming vref, vinp or clk as the node in trouble, always within a nanosecond of a rising
-clock edge, where the comparators regenerate. It happens most at ff_cold. Three attempts are
-recorded:
+The whole-modulator runs, the tone runs and one comparator mismatch sample stopped with
+"Timestep too small", always at the start of a rising clock edge or within a nanosecond of it.
+Three attempts in the first cut (2 pF of VREF decoupling, a clock pin load, latch start states)
+and many solver options only moved the stop. The cause is in how ngspice steps into some clock
+edges, and the fix is a step limit of 0.5 ns in every clocked transient bench.
 
-1. The first 289-cycle run at tt stopped at 12.375 us. We added 2 pF of MIM from VREF to VSS
-   at the top level, since VREF fed the ladder, every DAC and direct-path unit and the CMFB
-   reference through the bench's 10 Ω with only the resistors' parasitics on it. The tt run
-   then completed and decoded exactly 0.5 of full scale, but the whole sign-off run stopped
-   at ff_cold at 2.75 us.
-2. The clock node was a pole of about 0.15 ps (50 Ω into one inverter gate), and the
-   comparator bench had stopped on its clock driver too. The top level now carries the clock
-   input wire as a 30 fF wire load and the benches put 20 fF of pad on the clock pin. With an
-   ideal 50 fF on the pin, all four corners ran their 289 cycles in ngspice outside CI, but
-   the next whole sign-off run, with the wire loads, stopped at ff_cold at 7.81 us.
-3. The comparators' SR latches sat metastable at mid-supply after the operating point, and
-   everything behind them started at mid-level. Starting the latches at a code of 0 with
-   `.ic` let one stopped ff_cold deck finish. With the revised comparator (see the comparator
-   notes) the ff_cold run still stopped at 0.63 us, and a clean-clone CI run of the revision
-   stopped every DC run, at tt too. The first-cut comparator went back into the loop, and
-   the `.ic` went with the revision, since it had not been tried with the first cut.
+**What happens.** A PULSE source sets a breakpoint at the start of each edge, and ngspice then
+limits the first step after it to 0.1 of the smaller of the step before and the time to the
+next breakpoint, which is normally the end of the 200 ps edge, so 20 ps. At some rising edges
+ngspice does not register the end-of-rise breakpoint, and the first step is 0.1 of the step
+before, that is 0.1 of the step limit: 200 ps with the 2 ns limit the benches had, the whole
+edge in one backward-Euler step. Every clock buffer, comparator and latch then switches within
+one step. The kit's MOS and rppd models are compiled Verilog-A without junction or voltage
+limiting, so Newton can diverge on such a step. When it does, ngspice retries with steps of
+1/8, 1/64 and so on, but every retry starts from the last iterate of the failed one, so none
+converges and the run stops.
 
-Options tried on the stopped decks without success: a higher Newton limit (itl4), a shunt on
-every node (rshunt), a larger breakpoint merge (minbreak), trapezoidal integration, the KLU
-solver, gmin, trtol and abstol. Isolating the ladder from VREF, ideal capacitors on the ladder
-taps, a 1 pF pad on VREF, VINP and VINN, and 0.1 fF from every node to ground (cshunt) moved
-the stop but did not remove it. A reltol of 1e-4 instead of 1e-3 had not stopped after
-15 minutes on a loaded machine, but had not finished either, so it is no fix yet.
+**How it was found.** `tests/cases/clock_edge_steps.sp` is the benches' clock alone (PULSE,
+50 Ω, 50 fF, no kit model) with the error control switched off, so that every step ngspice
+takes shows in the output. With a 2 ns limit, 29 of the first 136 rising edges (edges 6, 7, 31,
+35, 37, 39, 44 and so on, counted from the first) got a 200 ps first step, and no falling edge
+did. Every stop recorded in this project lies on one of those edges: 1.9375 µs (edge 31),
+2.3125 µs (37), 2.4375 µs (39), 3.4375 µs (55), 4.25 µs (68), 4.5 µs (72), 6.25 µs (100),
+6.5 µs (104), 7.8125 µs (125, the ff_cold DC run) and 8.375 µs (134) at 16 MS/s, and 0.4375 µs
+(7). The comparator sample that stopped (cmp_offset, seed 18) was run with an interposer on
+the compiled models' evaluation entry that logged the Newton iterates: after the edge at
+207.4 ns ngspice tried one 500 ps step (its limit there was 5 ns), Newton swung to 13.6 V and
+ended with 76 of the 85 unknowns not finite after 101 iterations, and each of the 11 retries
+down to 6.25e-21 s started from that vector. In the same deck's first transient the same 500 ps
+step had converged after 44 iterations and was then rejected by the error control. The
+"trouble with node" name in the message is just the first unknown in node order that failed,
+which is why it named vref, vinp, clk or clkd.
 
-The same stop hit the comparator bench in 1 or 2 of 30 mismatch samples, within 2 ns of a
-rising edge. There, 0.1 fF from every node to ground (cshunt) and 1 pF of pad on the clock
-driver and VREF nodes of the bench cleared some samples but not all, so neither is kept.
+**Fix.** Every clocked transient bench limits its step to 0.5 ns, so the first step into any
+edge is at most 50 ps, a quarter of the edge, about the size of the steps the error control
+takes inside normal edges. `tests/test_clock_steps.py` runs the case deck and checks that the
+first step into every edge stays at or under a quarter of the rise at 16 and 8 MS/s with that
+limit, that the 2 ns limit still crosses whole rising edges, and that each clocked bench keeps
+its limit at 0.5 ns or less. A 1 ns limit is not enough: two of four 96-cycle tone runs at tt
+stopped at 63.5 ns and 2.3134 µs, about 0.93 ns after the start of an edge, during the
+comparators' regeneration, where a failed Newton attempt is just as fatal. The limit makes
+runs slower, about 2 times for the DC benches.
 
-The row `dc_fast` stays in `signoff/pending` until the run completes at every corner.
+**What did not help, and why.** Solver options that leave the steps alone (KLU or Sparse, gmin,
+itl4 up to 500, abstol) stopped at the same instant, because the failing step is unchanged.
+Options that change the step sequence (reltol, trtol, trap, maxord, the start-up operating
+point) only moved the stop to another affected edge. Tying the floating bottom plates of the
+switched-off trim and rate units to 0.6 V through 10 MΩ (a diagnosis only) also stopped, at
+4.25 µs and 6.5 µs (edges 68 and 104). The ngspice here is built with its predictor enabled
+(`version -f`), and the compiled models read node voltages from the previous iterate, so no
+model-side prediction helps either. The step limit is a workaround for ngspice's breakpoint
+handling, and it is a workaround only: a clock source whose edge breakpoints ngspice always
+keeps would be the real fix.
 
-## Shunt of the network from the plan
+## Shunt of the network left out the DAC leg
 
-The plan's shunt of 2R between the inner nodes (k = 1) realises a1' = 0.293 instead of 0.35.
-The network's admittances (`network.md`) give n1 R to the differential ground, so the shunt
-is 2 n1 R = 32.2 kΩ.
+The first cut changed the plan's shunt of 2kR = 40 kΩ between the inner nodes to 32.2 kΩ,
+from a derivation of the network that left out the DAC leg on node a. For the input's transfer
+that leg is an AC ground, so it sits in parallel with the shunt, and the 32.2 kΩ shunt realised
+a1' = 0.406 instead of 0.350 (an AC bench of the built network at tt read 0.405). The plan was
+right: kR in parallel with the leg n2 R makes the n1 R that the coefficients need. The shunt is
+back at 40 kΩ, and the derivation and its netlist test now count the leg (`network.md`).
