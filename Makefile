@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := ota_ac ota_stb bias_start cmp_offset dac_match clocking_tb mod_dc_fast mod_dc_slow
 
-.PHONY: all setup run test pytest signoff pending $(BENCHES) clean
+.PHONY: all setup run test pytest layout signoff pending $(BENCHES) clean
 
 all: run
 
@@ -12,16 +12,20 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # the whole modulator at the typical corner, 16 MS/s, half-scale DC input
-run: setup
+run: setup layout
 	signoff sim $(CONFIG) mod_dc_fast --corner tt
 
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 pytest: setup
 	$(PYTHON) -m pytest -q
 
-signoff:
+# build/ is not committed, so the core is drawn before every sign-off run
+layout:
+	klayout -b -r layout/core.py
+
+signoff: layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \

@@ -35,36 +35,73 @@ The bias block is a beta multiplier (K = 8, 6.8k rppd) with 20 uA in each branch
 
 ## Benches
 
-ota_ac and ota_stb load the OTA with its real network: rcnet with the TRIM code computed from the corner's sheet values, three 253k units per summing node for the DAC legs, and the adder itself with its direct-path units held at one code and 60 fF of comparator load on each of its outputs. The DAC units return to a VREF/2 node in the bench, which is the average of the DAC levels, so the summing nodes sit at 0.25 V as they do in the running modulator. The OTA is biased by the bias block, with RATE and RSL set from {rate}.
+ota_ac and ota_stb instantiate `core`, so they run on the extracted core wherever the configuration gives its layout. Both take the rest of the loop from `benches/ota_load.inc`: the TRIM code computed from the corner's sheet values, three 253k units per summing node for the DAC legs, and the adder (19.5k from each output to its quantizer node) with its direct-path units held at one code and 60 fF of comparator load on each of its outputs. The DAC units return to a VREF/2 node in the bench, which is the average of the DAC levels, so the summing nodes sit at 0.25 V as they do in the running modulator. The adder takes its reference from a DC source of its own. The OTA is biased by the bias block, with RATE and RSL set from {rate}.
 
-ota_ac opens the loop for AC at the OTA inputs. A 1 GH inductor from each summing node keeps the closed-loop operating point, and a 1 F capacitor carries the test signal. It prints the open-loop gain at 10 Hz, the unity-gain frequency, the output common mode and the OTA supply current (IB diode included).
+The loop is closed inside the core, so neither bench can break it. Both measure from the ports instead, with two AC runs: a differential test current into the summing nodes GP/GN, then one into the outputs YP/YN. With g = V(GP) - V(GN) and y = V(YP) - V(YN), the two runs give the 2 x 2 impedance matrix Z between g and y. Its inverse is the admittance matrix, to which the OTA adds its transconductance in the y-from-g entry only. Everything else in the core is passive and reciprocal in differential mode, so the OTA is the asymmetry of that matrix, and the symmetric rest is its load. Worked through, this gives
 
-ota_stb breaks the differential loop at the OTA inputs with a voltage and a current injection on each side and combines the two runs with Middlebrook's double-injection formula, T = (Tv Ti - 1)/(Tv + Ti + 2). The common-mode loop cannot be opened from outside the cell, because the sense divider hangs on the output nodes inside it. We drive VREF and read the internal nodes CMS, HALF and CTAIL. The CMFB pair has its bulks on its common source, so the sense transistor's current follows its own gate-source voltage s = V(CTAIL) - V(CMS), and the loop gain is T = V(CMS)/s x (r - 1)/r with r = (V(CMS) + V(HALF))/V(CTAIL). We checked this against a copy of the OTA with a real break and double injection at the sense gate. The formula read within 0.4 degrees of that at all four corners in both rates, with its crossover 7 to 13% higher. Once the core is drawn, these three nets must keep their labels.
+    A = (Zgy - Zyg) Zyy / (Zgg Zyy - Zgy^2)    OTA gain into its load, summing node free
+    T = (Zgy - Zyg) Zgy / (Zgg Zyy - Zgy^2)    differential loop gain
+
+A is the gain of a broken-loop bench whose summing node carries the OTA's own input capacitance, as it does in the circuit. T is the return ratio of the OTA's transconductance. The OTA's small reverse transmission (mainly the gate-drain capacitance of the input pair) is counted with the network.
+
+The plain ratio y/g with the input driven is no measure near the unity-gain frequency, because C1 and C2 carry the drive from the input and from g straight to y, around the OTA. In a trial deck at tt, 16 MS/s, on the schematic, that ratio crossed unity at 512 MHz, and its product with the feedback factor gave a 43 degree margin.
+
+ota_ac prints A at 10 Hz, where the capacitors leave the loop open, the unity-gain frequency of A, the output common mode and the OTA supply current (IB diode included). ota_stb prints the crossover and phase margin of T.
+
+The common-mode loop cannot be opened from outside the cell, because the sense divider hangs on the output nodes inside it. We drive VREF and read the internal nodes CMS, HALF and CTAIL. The CMFB pair has its bulks on its common source, so the sense transistor's current follows its own gate-source voltage s = V(CTAIL) - V(CMS), and the loop gain is T = V(CMS)/s x (r - 1)/r with r = (V(CMS) + V(HALF))/V(CTAIL). We checked this against a copy of the OTA with a real break and double injection at the sense gate. The formula read within 0.4 degrees of that at all four corners in both rates, with its crossover 7 to 13% higher. The deck probes the schematic's names (xcore.xota.cms), and signoff maps them to the flat names of the extracted core (xcore.xota_cms), so one deck serves both netlists. VREF must reach the outputs through the CMFB alone. With the adder's direct-path legs on the excited VREF, the margin read 7.4 degrees high at tt, 16 MS/s (74.5 against 67.1 degrees in the table below).
 
 bias_start ramps VDD and RATE from 0 V to VDD in 10 us, waits 10 us, and averages the IBOTA current into a PMOS diode like the OTA's over the last microsecond. With RATE high, IBOTA is one copy of the reference.
 
 ## Results
 
-Each figure comes from `signoff sim signoff/zebdualrate.toml BENCH --corner CORNER` on the schematic, run while the benches still modelled the adder as a 60k rppd from each output to a 0.3 V node. With the real adder (38.9k to the quantizer node) the CI run of commit be928c4 gave the figures in the README, which differ from these by up to 2 MHz, 0.8 dB and 3.5 degrees. Rate 1 is 16 MS/s.
+### Port method against the broken loop
+
+The old benches broke the loop at the OTA inputs. ota_ac held the operating point with a 1 GH inductor from each summing node and drove the OTA gates through 1 F, and ota_stb used Middlebrook's double injection at the same point, T = (Tv Ti - 1)/(Tv + Ti + 2). Both are compared below on the schematic at tt. The old decks are those of commit ea7b49a (`git show ea7b49a:benches/ota_ac.sp`, likewise ota_stb), run on the present blocks from a copy kept outside the project, with that commit's `[library]` (cells ota and rcnet in place of core). The commands are
+
+    signoff sim OLD.toml ota_ac --corner tt --schematic --at rate=0,1
+    signoff sim signoff/zebdualrate.toml ota_ac --corner tt --schematic --at rate=0,1
+
+and the same for ota_stb. The corrected column changes one thing in the old deck each: 375 fF from each summing node to VSS for ugf_mhz (the OTA's input capacitance near 100 MHz, read from the old deck's gate drive), and the adder on its own DC reference for cm_phase_margin_deg.
+
+| Figure | Rate | Old deck | Old deck, corrected | Port method |
+|---|---|---|---|---|
+| dc_gain_db | 1 | 61.06 | | 61.06 |
+| dc_gain_db | 0 | 61.57 | | 61.57 |
+| ugf_mhz | 1 | 111.1 | 104.9 | 104.2 |
+| ugf_mhz | 0 | 49.4 | 47.4 | 47.3 |
+| dm_phase_margin_deg | 1 | 74.1 | | 75.3 |
+| dm_phase_margin_deg | 0 | 60.2 | | 60.7 |
+| cm_phase_margin_deg | 1 | 74.5 | 67.1 | 67.1 |
+| cm_phase_margin_deg | 0 | 67.2 | 60.8 | 60.8 |
+
+The DC gain agrees exactly. The old ota_ac left the OTA's input capacitance off the summing node, because an ideal source drove the gates, and that accounts for all but 0.7% of its 6.5% higher unity-gain frequency. The two loop-gain definitions differ by 1.3 degrees of differential margin at most, with crossovers of 57.0 and 57.6 MHz in the fast rate. The common-mode figures agree once the adder no longer sits on the excited VREF.
+
+### Extracted core
+
+Each figure comes from `signoff sim signoff/zebdualrate.toml BENCH --corner CORNER --at rate=0,1` with the core extracted (capacitance only) and the bias block and adder as schematics. Rate 1 is 16 MS/s.
 
 | Figure | Rate | tt | ss_hot | ss_cold | ff_cold | Row |
 |---|---|---|---|---|---|---|
-| dc_gain_db | 1 | 62.3 | 58.0 | 64.4 | 63.7 | at least 50 |
-| dc_gain_db | 0 | 63.7 | 60.5 | 65.4 | 65.0 | at least 50 |
-| ugf_mhz | 1 | 115.3 | 88.0 | 86.8 | 153.4 | at least 60 |
-| ugf_mhz | 0 | 52.3 | 40.9 | 38.8 | 69.7 | |
-| dm_phase_margin_deg | 1 | 75.1 | 79.3 | 81.6 | 69.0 | at least 45 |
-| dm_phase_margin_deg | 0 | 62.8 | 66.7 | 68.5 | 57.3 | at least 45 |
-| cm_phase_margin_deg | 1 | 67.4 | 67.6 | 70.1 | 65.4 | at least 45 |
-| cm_phase_margin_deg | 0 | 61.8 | 63.1 | 64.4 | 59.0 | at least 45 |
+| dc_gain_db | 1 | 61.1 | 57.1 | 62.9 | 62.4 | at least 50 |
+| dc_gain_db | 0 | 61.6 | 58.6 | 62.4 | 62.8 | at least 50 |
+| ugf_mhz | 1 | 85.2 | 66.4 | 64.0 | 111.3 | at least 60 |
+| ugf_mhz | 0 | 41.2 | 32.9 | 29.6 | 53.8 | |
+| dm_phase_margin_deg | 1 | 71.4 | 75.5 | 76.4 | 66.2 | at least 45 |
+| dm_phase_margin_deg | 0 | 57.6 | 61.3 | 60.2 | 53.0 | at least 45 |
+| cm_phase_margin_deg | 1 | 69.2 | 68.2 | 69.2 | 69.0 | at least 45 |
+| cm_phase_margin_deg | 0 | 58.2 | 59.2 | 58.0 | 56.4 | at least 45 |
 | vocm_v | 1 | 0.505 | 0.509 | 0.502 | 0.504 | |
 | iota_ua | 1 | 263.5 | 291.6 | 153.2 | 266.3 | |
 | iota_ua | 0 | 133.5 | 148.1 | 77.4 | 135.2 | |
-| iref_ua | | 20.8 | 23.4 | 12.3 | 20.6 | at least 5 |
+| trim_code | | 3 | 0 | 0 | 7 | |
+| ugf_mhz, schematic | 1 | 104.2 | 81.3 | 77.4 | 136.0 | |
+| iref_ua, bias_start | | 20.8 | 23.4 | 12.3 | 20.6 | at least 5 |
+
+The schematic row comes from the same command with `--schematic`, and iref_ua from bias_start (the bias block has no layout). The wiring of the drawn core takes 17 to 18% off the unity-gain frequency, which leaves ss_cold only 6.7% above the 60 MHz row. The DC gain does not move.
 
 With L = 2u the output is still 2 to 17% above the reference branch current (8.5% at tt, 17% at ff_cold), which we read with a current probe in a copy of the cell. IBOTA is 20.8 uA at tt. The bias core takes 40 uA at tt, so OTA and bias together draw about 303 uA at 16 MS/s. The open-loop response has a left-half-plane zero from the nulling resistor near the unity-gain frequency at 16 MS/s, so a fit of the OTA for the loop model needs the zero as well as two poles.
 
-We also ran the benches once at crossings of the specification's ranges, with the kit's corner libraries loaded directly. The figures are below.
+We also ran the first broken-loop benches once on the schematic at crossings of the specification's ranges, with the kit's corner libraries loaded directly. The figures are below.
 
 | Crossing | dc_gain_db (1, 0) | ugf_mhz (1) | dm PM (1, 0) | cm PM (1, 0) | iref_ua |
 |---|---|---|---|---|---|
