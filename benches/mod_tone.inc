@@ -28,9 +28,10 @@ CL2 dout2 0 10f
 
 * The step limit bounds the first step into a rising clock edge. ngspice drops the
 * end-of-rise breakpoint of the PULSE source at some edges and then steps 0.1 of the
-* step limit at once, which with 2 ns crosses the whole edge and stops the run (design
-* failure notes).
-.options reltol=1e-3
+* step limit at once, which with 2 ns crosses the whole edge and stops the run. The
+* configuration's reltol of 1e-4 stays: with 1e-3 the error control let a 250 ps step
+* run into a latch decision at ss_cold, Newton failed there, and ngspice never
+* recovers from a failed attempt (design failure notes).
 .tran 1n {(settle + cycles + 1)*period + period} 0 0.5n
 .save v(per) v(nset) v(ncyc) v(namp) v(ntone) v(vdd) v(clk) v(code) v(dout0) v(dout1) v(dout2) i(vdd) v(xdut.yp) v(xdut.yn)
 
