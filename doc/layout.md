@@ -75,9 +75,10 @@ From `signoff run signoff/zebdualrate_core.toml` on the layout built by
 | Area (core.area_um2) | 114176 um² (278.2 x 410.4 um) |
 | Extracted wiring capacitance (core.wiring_fF) | 5398 fF |
 | Planted fault `mim_topvia_row_missing` | caught by LVS |
-| Row core_ota_ugf_fast | not run: the bench ota_ac does not instantiate core yet |
+| Row core_ota_ugf_fast, extracted | 85.2, 66.4, 64.0 and 111.3 MHz at tt, ss_hot, ss_cold and ff_cold (at least 60) |
 
-The run ends SIGNOFF FAIL on that row alone, and will until the bench instantiates `core`.
+The run ends SIGNOFF PASS. The unity-gain frequency on the extracted core is 17 to 18% below
+the schematic's (104.2, 81.3, 77.4 and 136.0 MHz), and ss_cold keeps 6.7% above its limit.
 
 Of the 5398 fF, 3564 fF lie between signal nets and VSS or VDD (VSS is also the substrate), and
 1834 fF between signal nets. The loads on the loop nodes, summed from
