@@ -28,8 +28,10 @@ CL2 dout2 0 10f
 
 * The figures are cycle averages and decisions, so reltol 1e-3 is enough and halves the run.
 .options reltol=1e-3
-.tran 1n {(settle + cycles + 1)*period + period} 0 2n
+* The step limit bounds the first step into a rising clock edge (design failure notes).
+.tran 1n {(settle + cycles + 1)*period + period} 0 0.5n
 .save v(per) v(nset) v(ncyc) v(nvin) v(vdd) v(clk) v(code) v(dout0) v(dout1) v(dout2) i(vdd) v(xdut.yp) v(xdut.yn) v(xdut.u0) v(xdut.u1) v(xdut.u2)
++ v(xdut.qp) v(xdut.qn)
 
 VPER per 0 {period}
 VSET nset 0 {settle}
@@ -55,6 +57,8 @@ echo "cycles $&cycles" >> dout.txt
 let k = 0
 let lastu = -1
 let tswitch = 0
+let lastn = -1
+set falls = ( )
 while k lt total
   let idx = floor(((k + 1)*per + 0.9*per)/step + 0.5)
   let n = (v(dout0)[idx] gt half) + (v(dout1)[idx] gt half) + (v(dout2)[idx] gt half)
@@ -68,6 +72,13 @@ while k lt total
     end
   end
   let lastu = u
+  if k gt settle
+    if n lt lastn
+      let tfell = (k + 1)*per
+      set falls = ( $falls $&tfell )
+    end
+  end
+  let lastn = n
   let k = k + 1
 end
 echo "end" >> dout.txt
@@ -88,6 +99,38 @@ meas tran loop_delay trig v(clk) val=$half rise=1 td=$tfrom targ v(xdut.u0) val=
 let loop_delay_ns = loop_delay*1e9
 let loop_delay_ts = loop_delay/$per
 print loop_delay_ns loop_delay_ts
+
+* Loop delay to the quantizer input: CLK rise to 50% of the step of q = QP - QN that the
+* direct path makes, averaged over the decoded cycles whose code fell. The y share of q
+* (alpha = 0.514 in the adder) is taken out so that the filter's ramp does not move the
+* 50% point, and the level after the step is read 0.4 of a period after the falling edge.
+* Steps where the code rose are left out because the comparators' reset kick, which
+* depends on their decisions, lands on q at the same time and is largest at code 3.
+let qdirect = v(xdut.qp) - v(xdut.qn) - 0.514*(v(xdut.yn) - v(xdut.yp))
+let delay_sum = 0
+let step_sum = 0
+let steps = 0
+foreach tfell $falls
+  let tqfrom = $tfell - 1e-9
+  let tqfall = $tfell + $per/2
+  let tqafter = $tfell + 0.9*$per
+  set tqfrom = "$&tqfrom"
+  set tqfall = "$&tqfall"
+  set tqafter = "$&tqafter"
+  meas tran q_before find qdirect at=$tqfall
+  meas tran q_after find qdirect at=$tqafter
+  let qmid = (q_before + q_after)/2
+  set qmid = "$&qmid"
+  meas tran delay_q trig v(clk) val=$half rise=1 td=$tqfrom targ qdirect val=$qmid cross=1 td=$tqfall
+  let delay_sum = delay_sum + delay_q
+  let step_sum = step_sum + q_after - q_before
+  let steps = steps + 1
+end
+let q_steps = steps
+let q_step_mv = step_sum/steps*1e3
+let loop_delay_q_ns = delay_sum/steps*1e9
+let loop_delay_q_ts = delay_sum/steps/$per
+print q_steps q_step_mv loop_delay_q_ns loop_delay_q_ts
 
 * supply current and OTA output peaks over the decoded cycles
 meas tran idd_avg avg i(vdd) from=$t0 to=$t1

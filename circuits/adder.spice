@@ -2,12 +2,12 @@
 
 .subckt adder YP YN VREF VSS P0 P1 P2 PB0 PB1 PB2 QP QN
 * QP follows YN because the network inverts
-XRYP YN QP VSS rppd w=0.5u l=76.5u b=0
-XRYN YP QN VSS rppd w=0.5u l=76.5u b=0
+XRYP YN QP VSS rppd w=0.5u l=38.11u b=0
+XRYN YP QN VSS rppd w=0.5u l=38.11u b=0
 
 * shunt to VSS sets alpha and puts q near 0.30 V
-XRGP QP VSS VSS rppd w=0.5u l=123.8u b=0
-XRGN QN VSS VSS rppd w=0.5u l=123.8u b=0
+XRGP QP VSS VSS rppd w=0.5u l=61.76u b=0
+XRGN QN VSS VSS rppd w=0.5u l=61.76u b=0
 
 * direct path, three units, own resistors
 XD0 VREF VSS P0 PB0 QP QN VSS dpleg
@@ -19,14 +19,16 @@ XCWQN QN VSS cparasitic c=15f
 .ends adder
 
 * Direct-path unit, built like a DAC unit: P high puts VSS on QP.
-* 3 x 357k against 38.9k from y gives beta/alpha = g k0 = 0.327.
+* 3 x 178k against 19.5k from y gives beta/alpha = g k0 = 0.327.
+* The node is 10k, so that its pole with the resistor ends and the comparator
+* inputs stays near 1.4 ns. It is loop delay.
 .subckt dpleg VREF VSS P PB QP QN SUB
-XRREF VREF XREF SUB rppd w=0.5u l=702.5u b=0
-XRSS VSS XSS SUB rppd w=0.5u l=702.5u b=0
+XRREF VREF XREF SUB rppd w=0.5u l=351.11u b=0
+XRSS VSS XSS SUB rppd w=0.5u l=351.11u b=0
 
-* 1u/0.13u: under 0.5% of a 357k unit at ss, -40 C
-XM1 XREF PB QP SUB sg13_lv_nmos w=1u l=0.13u ng=1
-XM2 XREF P QN SUB sg13_lv_nmos w=1u l=0.13u ng=1
-XM3 XSS P QP SUB sg13_lv_nmos w=1u l=0.13u ng=1
-XM4 XSS PB QN SUB sg13_lv_nmos w=1u l=0.13u ng=1
+* 2u/0.13u: under 0.5% of a 178k unit at ss, -40 C
+XM1 XREF PB QP SUB sg13_lv_nmos w=2u l=0.13u ng=1
+XM2 XREF P QN SUB sg13_lv_nmos w=2u l=0.13u ng=1
+XM3 XSS P QP SUB sg13_lv_nmos w=2u l=0.13u ng=1
+XM4 XSS PB QN SUB sg13_lv_nmos w=2u l=0.13u ng=1
 .ends dpleg

@@ -5,7 +5,7 @@
 
 * clock drive
 XICB CLK CLKB VDD VSS rt_inv wn=1u wp=2u
-XICD CLKB CLKD VDD VSS rt_inv wn=1u wp=2u
+XICD CLKB CLKD VDD VSS rt_inv wn=4u wp=8u ; its delay after CLKB is the U/UB overlap
 XICQ CLKB CLKQ VDD VSS rt_inv wn=2u wp=4u
 XCWB CLKB VSS cparasitic c=15f
 XCWD CLKD VSS cparasitic c=25f
@@ -70,27 +70,42 @@ XR2A C2 NU2 E0 E0B VDD VSS rt_tgate
 XR2B C1 NU2 E1 E1B VDD VSS rt_tgate
 XR2C C0 NU2 E2 E2B VDD VSS rt_tgate
 
-* main DAC drive, both phases from equal inverters so the commutation stays symmetric
+* main DAC drive
 XLU0 NU0 U0 UB0 CLKB CLKD VDD VSS rt_latch wo=1u
 XLU1 NU1 U1 UB1 CLKB CLKD VDD VSS rt_latch wo=1u
 XLU2 NU2 U2 UB2 CLKB CLKD VDD VSS rt_latch wo=1u
 .ends clocking
 
-* static latch, open while G is high, Q and QB from equal output inverters
+* Static latch, open while G is high. D and its complement write X and XB through equal
+* gates, and Q and QB each come one inverter after them, so a DAC unit commutates the same
+* way in both directions. In every use D settles well before the latch opens.
 .subckt rt_latch D Q QB G GB VDD VSS wo=0.5u
+XID D DB VDD VSS rt_inv wn=0.5u wp=1u
+
+* input gates
 XTN D G X VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XTP D GB X VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XIX X Y VDD VSS rt_inv wn=0.5u wp=1u
+XTNB DB G XB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTPB DB GB XB VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* feedback, off while the input gate conducts
-XFP1 FP Y VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XFP2 X G FP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XFN2 X GB FN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XFN1 FN Y VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* cross-coupled keepers, off while the input gates conduct
+XKX XB X G GB VDD VSS rt_cinv
+XKB X XB G GB VDD VSS rt_cinv
 
-XOQ Y Q VDD VSS rt_inv wn={wo} wp={2*wo}
+* outputs, with a half-size cross-coupled pair that pulls their crossing together
+XOQ XB Q VDD VSS rt_inv wn={wo} wp={2*wo}
 XOB X QB VDD VSS rt_inv wn={wo} wp={2*wo}
+XCQ Q QB VDD VSS rt_inv wn={wo/2} wp={wo}
+XCQB QB Q VDD VSS rt_inv wn={wo/2} wp={wo}
 .ends rt_latch
+
+* clocked inverter, driving Y only while G is low
+.subckt rt_cinv A Y G GB VDD VSS
+XP1 FP A VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XP2 Y G FP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XN2 Y GB FN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XN1 FN A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends rt_cinv
 
 * PMOS twice the NMOS width for about equal edges
 .subckt rt_inv A Y VDD VSS wn=0.5u wp=1u

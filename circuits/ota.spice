@@ -39,7 +39,9 @@ XRSN OUTN CMS VSS rppd w=0.5u l=780u b=0 ; matches XRSP
 XRSB CMS VSS VSS rppd w=0.5u l=390u b=0 ; 200k, half of the two upper legs in parallel
 XCSP OUTP CMS cap_cmim w=6u l=6u ; 54 fF keeps the divider flat past the CM crossover
 XCSN OUTN CMS cap_cmim w=6u l=6u ; matches XCSP
-XCSB CMS VSS cap_cmim w=7u l=7u ; 74 fF plus the XMC1 gate makes the 2:1 ratio
+* CMS also carries the XMC1 gate and 93 fF of rppd ends (37 fF each from XRSP and XRSN,
+* 19 fF from XRSB), more than the 108 fF above, so past its corner the divider is below 2:1.
+XCSB CMS VSS cap_cmim w=7u l=7u ; 74 fF
 
 * VREF/2
 XRH1 VREF HALF VSS rppd w=0.5u l=980u b=0 ; 500k, 0.5 uA from VREF

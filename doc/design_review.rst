@@ -4,7 +4,9 @@ Design review
 The plan was reviewed against the requirements before design work. Each row gives the failing
 case, its severity, the fix that is now in the design (or why there is none) and the test or run
 that covers it. Rows R1 to R8 come from the first review of the plan. Rows S1 and S2 are later
-cases, S1 from a second reading of the plan and S2 found while deriving the network.
+cases, S1 from a second reading of the plan and S2 found while deriving the network. Rows N1 to
+N4 come from a review of the netlists as first built. N1 showed that S2 was wrong, and S2 is
+kept with its correction.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +79,53 @@ cases, S1 from a second reading of the plan and S2 found while deriving the netw
      - Every loop bench derives the code the same way (``trim_code`` printed by ``mod_dc_fast``).
        The hot and cold swing figures of ``mod_dc_fast`` show the drifted RC.
    * - S2
-     - A shunt of 2R between the inner nodes (k = 1) realises a1' = 0.293 instead of 0.35.
+     - Withdrawn, the case was wrong. It claimed that a shunt of 2R between the inner nodes
+       (k = 1) realises a1' = 0.293 instead of 0.35. Its admittances left out the DAC leg on node
+       a, which is an AC ground for the input's transfer and sits in parallel with the shunt.
+       With the leg counted, k = 1 gives a1' = 0.350.
+     - none
+     - The 32.2 kΩ shunt that this row put in realised a1' = 0.406 (N1). The shunt is back at
+       2kR = 40 kΩ.
+     - As N1.
+   * - N1
+     - The derivation of the network left out the DAC leg on node a, so the shunt of S2
+       realised a1' = 0.406 instead of 0.350 (``network_ac`` at tt, 16 MS/s, on that netlist).
+       The derivation also left out the capacitance Cp from node a to ground.
      - serious
-     - The shunt is 2 n1 R = 32.2 kΩ, from the network's own admittances.
-     - ``tests/test_network.py`` checks the algebra and the netlist's resistor ratio.
+     - Shunt 2kR = 40 kΩ. The derivation in ``network.md`` and ``model/network.py`` counts the
+       DAC leg, the shunt kR and Cp: a1' = (2/n2 + 1/k)/n2 and a2' = (3 + Cp/C)/n2. Cp is
+       0.70 pF (0.43 pF of it rppd ends), which raises a2' by 7.4% at 16 MS/s and 3.9% at
+       8 MS/s. The n2 that centres a2' between the rates is not built yet.
+     - ``tests/test_network.py`` reads the rcnet and dac netlists and fails on the 32.2 kΩ
+       shunt. ``network_ac`` measures a1' and a2' at every corner in both rates, and its a1' row
+       fails on the 32.2 kΩ shunt.
+   * - N2
+     - The loop delay was outside its budget. The 20 kΩ quantizer node, with 33 fF at each
+       direct-path resistor end, made a pole of about 4 ns, and ``loop_delay`` stopped at the
+       DAC switch gate, so nothing measured it. To 50% of the direct-path step on q the delay
+       was 0.538 Ts at tt and 0.542 Ts at ss_hot, and the equivalent delay of the step (its
+       area) 0.552 and 0.557 Ts, against 0.53 ± 0.02 Ts.
+     - serious
+     - Every adder resistor is halved (10 kΩ node, 17 fF per direct-path end, pole near
+       1.4 ns) and the direct-path switches are 2 µm wide. The delay to the q step is now
+       0.516 to 0.524 Ts at 16 MS/s over the corners and 0.508 to 0.512 Ts at 8 MS/s, so
+       ff_cold at 8 MS/s is 0.002 Ts outside the budget. Coefficients for τd = 0.52
+       (a2 = 2.02, k0 = 0.915) would centre both rates and are not built yet.
+     - ``mod_dc_fast`` and ``mod_dc_slow`` print ``loop_delay_q_ts`` at every corner they run.
+   * - N3
+     - In ``rt_latch`` the select U came through two inverters and UB through one, so a DAC
+       unit commutated differently for a rising and a falling code. At tt, U crossed VDD/2
+       37 ps after UB when it rose and 68 ps after UB when it fell.
+     - minor
+     - The latch writes the bit and its complement at once and drives each output from one
+       inverter, with a half-size cross-coupled pair between the outputs. A rising select now
+       leads the falling one by 28 to 35 ps in both directions at tt.
+     - ``clocking_tb`` at every corner. The skew is from a copy of ``clocking_tb`` at tt with
+       the crossing times measured.
+   * - N4
+     - The OTA's common-mode sense node carries 93 fF of rppd ends besides its 74 fF capacitor
+       and the CMFB gate, so the divider's capacitive ratio is not 2:1 as its comment said.
+     - minor
+     - The comment is corrected. The kit model carries the resistor ends, so the stability
+       bench already saw them.
+     - ``ota_stb`` (``cm_phase_margin_deg``) at every corner.

@@ -1,5 +1,8 @@
 """Loop-filter coefficients and the single-amplifier RC network that realises them."""
 
+import re
+from pathlib import Path
+
 import sympy
 
 # delay compensation for NRZ feedback and NTF (1 - 1/z)^2
@@ -10,13 +13,21 @@ def coefficients(delay):
     return 1.0, 1.5 + delay, delay ** 2 / 2 + 1.5 * delay
 
 
-def ratios(a1, a2):
-    """n2 (input and DAC legs) and n1 (inner shunt to the differential ground) for the scaled a1, a2."""
-    n2 = 3 / a2
-    n1 = 3 * a2 / (9 * a1 - a2 ** 2)
-    if n1 <= 0:
-        raise ValueError("a2^2 >= 9 a1 has no passive shunt")
-    return n1, n2
+def ratios(a1, a2, parasitic=0.0):
+    """n2 (input and DAC legs) and k (shunt from node a to the differential ground) for a1', a2'.
+
+    parasitic is Cp/C, the capacitance from node a to ground against one integrating capacitor.
+    """
+    n2 = (3 + parasitic) / a2
+    shunt_conductance = a1 * n2 - 2 / n2
+    if shunt_conductance <= 0:
+        raise ValueError("a1' n2^2 <= 2 has no passive shunt")
+    return n2, 1 / shunt_conductance
+
+
+def realised(n2, k, parasitic=0.0):
+    """a1' and a2' of a network with legs n2 R, shunt k R and Cp = parasitic C on node a."""
+    return (2 / n2 + 1 / k) / n2, (3 + parasitic) / n2
 
 
 def admittances():
@@ -24,20 +35,159 @@ def admittances():
 
     Both are short-circuit transfer admittances: the current into port 2 from a unit voltage at
     port 1 (or 3) with the other two ports at ground. Elements: n2 R from 1 to 2 and from 1 to a,
-    C1 from 2 to a, C2 from a to 3, and n1 R from a to ground.
+    the DAC legs n2 R from 2 and from a to ground (the reference is an AC ground), C1 from 2 to a,
+    C2 from a to 3, k R and Cp from a to ground.
     """
-    s, r, c, n1, n2 = sympy.symbols("s R C n1 n2", positive=True)
+    s, r, c, cp, k, n2 = sympy.symbols("s R C C_p k n2", positive=True)
     va = sympy.Symbol("v_a")
 
     def current_into_port2(v1, v3):
-        node_a = sympy.Eq((v1 - va) / (n2 * r) + (0 - va) * s * c + (v3 - va) * s * c - va / (n1 * r), 0)
+        node_a = sympy.Eq(
+            (v1 - va) / (n2 * r) - va / (n2 * r) - va / (k * r)
+            + (0 - va) * s * c + (v3 - va) * s * c - va * s * cp,
+            0,
+        )
         a = sympy.solve(node_a, va)[0]
         return sympy.simplify(v1 / (n2 * r) + a * s * c)
 
-    return current_into_port2(1, 0), current_into_port2(0, 1), (s, r, c, n1, n2)
+    return current_into_port2(1, 0), current_into_port2(0, 1), (s, r, c, cp, k, n2)
 
 
 def transfer():
     """V3/V1 with the OTA holding port 2 at ground and drawing no current: -y12/y32."""
     y12, y32, symbols = admittances()
     return sympy.simplify(-y12 / y32), symbols
+
+
+# kit devices at typical, as the rppd and cap_cmim subcircuits compute them
+RPPD_SHEET = 260.0          # ohm per square
+RPPD_WIDTH_GROWTH = 0.012   # um, 0.006 in the subcircuit and 0.006 in the model
+RPPD_HEAD = 35.0            # ohm um at each end
+RPPD_HEAD_LENGTH = 0.86     # um
+RPPD_AREA_CAP = 90e-18      # F per um^2
+RPPD_PERIMETER_CAP = 25e-18  # F per um
+MIM_AREA_CAP = 1.5e-15      # F per um^2
+MIM_PERIMETER_CAP = 40e-18  # F per um
+
+
+def rppd_resistance(w, l):
+    """Resistance of an unbent rppd, w and l in um."""
+    return RPPD_SHEET * l / (w + RPPD_WIDTH_GROWTH) + 2 * RPPD_HEAD / w
+
+
+def rppd_end_capacitance(w, l):
+    """Capacitance to the substrate at each end of an unbent rppd, w and l in um."""
+    area = 0.5 * (l + RPPD_HEAD_LENGTH) * w
+    perimeter = l + RPPD_HEAD_LENGTH + w
+    return RPPD_AREA_CAP * area + RPPD_PERIMETER_CAP * perimeter
+
+
+def mim_capacitance(w, l):
+    return MIM_AREA_CAP * w * l + MIM_PERIMETER_CAP * 2 * (w + l)
+
+
+# netlist reading
+_DEVICE = re.compile(r"^(X\w+)\s+(.*?)\s+(rppd|cap_cmim)\s+(.*)$", re.M)
+
+
+def _devices(text):
+    found = {}
+    for name, nodes, model, params in _DEVICE.findall(text):
+        values = dict(re.findall(r"(\w+)=([\d.]+)u?", params))
+        found[name] = (nodes.split(), model, {key: float(value) for key, value in values.items()})
+    return found
+
+
+def _subckt(text, name):
+    match = re.search(rf"^\.subckt {name}\b.*?^\.ends", text, re.M | re.S)
+    if not match:
+        raise ValueError(f"subcircuit {name} not found")
+    return match[0]
+
+
+# Node a also carries switch junctions and the nodes of the unused bank and trim units. This
+# share is taken from network_ac at tt (Cp from a2', less the rppd ends) for each rate.
+NODE_A_SWITCHES = {"fast": 277e-15, "slow": 332e-15}
+
+
+def netlist_network(rcnet_text, dac_text, period=62.5e-9, base_units=16):
+    """Element values of one side read from the rcnet and dac netlists, at typical.
+
+    Returns a dict with the input leg, DAC leg and shunt to the differential ground (ohm),
+    C at the nominal trim (F), R = Ts/C, and the rppd end capacitance on node a (F).
+    """
+    net = _devices(_subckt(rcnet_text, "rcnet"))
+    units = _devices(_subckt(rcnet_text, "capunits"))
+    leg = _devices(_subckt(dac_text, "dacleg"))
+    dac = _subckt(dac_text, "dac")
+
+    def parallel(values):
+        return 1 / sum(1 / value for value in values)
+
+    inputs_a = [d for d in net.values() if d[1] == "rppd" and d[0][:2] == ["VINP", "AP"]]
+    inputs_g = [d for d in net.values() if d[1] == "rppd" and d[0][:2] == ["VINP", "GP"]]
+    shunts = [d for d in net.values() if d[1] == "rppd" and sorted(d[0][:2]) == ["AN", "AP"]]
+    if not inputs_a or not inputs_g or len(shunts) != 1:
+        raise ValueError("rcnet: input legs or the inner shunt not found")
+    input_a = parallel([rppd_resistance(p["w"], p["l"]) for _, _, p in inputs_a])
+    input_g = parallel([rppd_resistance(p["w"], p["l"]) for _, _, p in inputs_g])
+    shunt = shunts[0][2]
+
+    # every dacleg puts one of its two resistors on each node it serves
+    unit = leg["XRREF"][2]
+    if leg["XRSS"][2] != unit:
+        raise ValueError("dac: the VREF and VSS resistors of a unit differ")
+    legs_a = len(re.findall(r"^X\w+ .* AP AN VSS dacleg", dac, re.M))
+    legs_g = len(re.findall(r"^X\w+ .* GP GN VSS dacleg", dac, re.M))
+    if not legs_a or not legs_g:
+        raise ValueError("dac: no legs on the network nodes")
+    dac_a = rppd_resistance(unit["w"], unit["l"]) / legs_a
+    dac_g = rppd_resistance(unit["w"], unit["l"]) / legs_g
+
+    cu = mim_capacitance(units["XCT0"][2]["w"], units["XCT0"][2]["l"])
+    capacitance = base_units * cu
+    resistance = period / capacitance
+
+    ends = sum(rppd_end_capacitance(p["w"], p["l"]) for _, _, p in inputs_a)
+    ends += legs_a * rppd_end_capacitance(unit["w"], unit["l"])
+    ends += rppd_end_capacitance(shunt["w"], shunt["l"])
+    return {
+        "input_g": input_g,
+        "input_a": input_a,
+        "dac_g": dac_g,
+        "dac_a": dac_a,
+        # the shunt runs between the two a nodes, so half of it goes to the differential ground
+        "shunt": rppd_resistance(shunt["w"], shunt["l"]) / 2,
+        "capacitance": capacitance,
+        "resistance": resistance,
+        "node_a_ends": ends,
+    }
+
+
+def netlist_coefficients(values, rate="fast", parasitic_capacitance=None):
+    """a1', a2' and Cp/C of the netlist's network in one rate (the slow bank doubles C).
+
+    Cp defaults to the rppd ends read from the netlist plus the switch share of the rate.
+    """
+    if parasitic_capacitance is None:
+        parasitic_capacitance = values["node_a_ends"] + NODE_A_SWITCHES[rate]
+    capacitance = values["capacitance"] * (2 if rate == "slow" else 1)
+    parasitic = parasitic_capacitance / capacitance
+    n2 = values["input_a"] / values["resistance"]
+    k = values["shunt"] / values["resistance"]
+    a1, a2 = realised(n2, k, parasitic)
+    return a1, a2, parasitic
+
+
+def main():
+    root = Path(__file__).resolve().parents[1]
+    values = netlist_network((root / "circuits" / "rcnet.spice").read_text(),
+                             (root / "circuits" / "dac.spice").read_text())
+    print(f"rppd ends on node a: {values['node_a_ends'] * 1e15:.0f} fF")
+    for rate in ("fast", "slow"):
+        a1, a2, parasitic = netlist_coefficients(values, rate)
+        print(f"{rate}: Cp/C = {parasitic:.3f}, a1' = {a1:.3f}, a2' = {a2:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -26,8 +26,8 @@ conducting switch as a share of the unit's 0.25 V (`switch_drop_pct`).
 
 ## Adder and direct path
 
-The quantizer input is a passive sum on each side: 38.9 kΩ from the OTA output, 62.9 kΩ to
-VSS and three direct-path units of 357 kΩ built like the DAC units. This gives
+The quantizer input is a passive sum on each side: 19.5 kΩ from the OTA output, 31.5 kΩ to
+VSS and three direct-path units of 178 kΩ built like the DAC units. This gives
 
 | Quantity | Value |
 |---|---|
@@ -35,10 +35,32 @@ VSS and three direct-path units of 357 kΩ built like the DAC units. This gives
 | β (direct path, per volt of DAC output) | 0.168 |
 | β/α | 0.327 = g k0 |
 | Common mode of q | 0.30 V |
-| Node resistance | 20 kΩ |
+| Node resistance | 10 kΩ |
 
-The node's capacitance (comparator inputs, the direct-path resistors' own capacitance and
-the wiring) with the 20 kΩ makes a pole of roughly 1 to 2 ns, which adds to the loop delay.
+The pole of this node is loop delay, because both the filter output and the direct path
+pass through it. The node carries the comparator inputs (about 60 fF), one end of each
+direct-path resistor (17 fF each by the rppd model), 5 fF of the other adder resistors, the
+switch junctions and 15 fF of wiring, about 140 fF in all, so the pole sits near 1.4 ns. The
+first cut had every adder resistor twice as long. Its 20 kΩ node with 33 fF per direct-path
+end made a pole of about 4 ns and put the loop delay outside its budget (see below).
+
+The lower node resistance doubles the adder's load on the OTA, to 51 kΩ a side, which
+costs the OTA 1.7 to 2.9 dB of DC gain and a few MHz of unity-gain frequency. `ota_ac` on the
+drawn core reads, with the first-cut adder and with this one:
+
+| Corner, rate | DC gain, dB | Unity-gain frequency, MHz |
+|---|---|---|
+| tt, 16 MS/s | 63.0 → 61.1 | 88.6 → 85.2 |
+| tt, 8 MS/s | 64.5 → 61.6 | |
+| ss_hot, 16 MS/s | 58.8 → 57.1 | 68.6 → 66.4 |
+| ss_hot, 8 MS/s | 61.3 → 58.6 | |
+| ss_cold, 16 MS/s | 65.2 → 62.9 | 67.9 → 64.0 |
+| ff_cold, 16 MS/s | 64.4 → 62.4 | 116.3 → 111.3 |
+
+The figures are from `signoff sim signoff/zebdualrate.toml ota_ac --corner CORNER --at rate=0,1`,
+the first ones with the first-cut adder put back. `ota_stb` loses at most 2.8 degrees of
+phase margin, and its lowest margins are 53.0 degrees (differential) and 56.4 degrees (common
+mode) at ff_cold in the slow rate. The common mode of q stays at 0.30 V.
 
 ## Quantizer
 
@@ -52,6 +74,20 @@ The comparators decide shortly after the rising edge and hold until after the ne
 Each bit is retimed by a static latch that is open while CLK is low, so DOUT, the direct-path
 selects and the DAC selects all move on the falling edge, half a period after sampling.
 
+The latch writes the bit and its complement into two nodes at once, through equal
+transmission gates, and drives each output from one inverter on one of these nodes. A pair of
+half-size cross-coupled inverters between the outputs pulls their crossing together. The
+transmission gates' NMOS opens with CLKB and their PMOS one inverter later with CLKD, so the
+node that falls moves first, and a rising select always leads the falling one by about the
+same time. The two switches of a DAC unit therefore overlap briefly in both directions of a
+commutation (make before break), which keeps the unit's transient the same for a rising and
+a falling code. The first cut took U through two inverters and UB through one. At tt, U then
+crossed VDD/2 37 ps after UB when it rose and 68 ps after UB when it fell, a break in one
+direction and an overlap in the other. Now U leads UB by 28 to 29 ps when it rises and lags
+it by 33 to 35 ps when it falls, on every unit (a copy of `clocking_tb` at tt that measures
+the crossing times). CLKD comes from a 4 µm inverter, because its delay after CLKB sets
+the overlap.
+
 The three main units are rotated by data-weighted averaging. A two-bit pointer S names the
 first unit to use. With N ones in the code, unit j is selected when (j - S) mod 3 < N, and
 the pointer then moves to (S + N) mod 3. The pointer flops change on the rising edge, so the
@@ -63,11 +99,44 @@ select, its complement and DOUT in every cycle (216 checks).
 
 ## Loop delay
 
-`mod_dc_fast` measures the time from the rising CLK edge to the DAC select of unit 0 crossing
-VDD/2. In the CI run of commit be928c4 this was 0.507 Ts at tt, 0.511 Ts at ss_hot and
-ss_cold, and 0.503 Ts at tt in the slow rate, so the latch and driver add 0.4 to 0.7 ns to
-the half period. The adder pole comes on top of this. The loop coefficients are designed for
-0.53 Ts in total, and the model will take the measured delay (listed in `signoff/pending`).
+The loop coefficients are designed for a total delay of 0.53 Ts, and what is left
+uncompensated must stay within ±0.02 Ts. The modulator benches print two figures.
+`loop_delay_ts` runs from the rising CLK edge to the DAC select of unit 0 crossing VDD/2,
+which is the half period plus the latch and driver. `loop_delay_q_ts` runs to 50% of the step
+of q = QP - QN that the direct path makes, so it also counts the adder pole. It is averaged
+over the decoded cycles in which the code fell, with the filter's share α (YN - YP) taken out
+of q. Cycles in which the code rose are left out because the comparators' reset kick lands on
+q at the same time. With the first-cut comparator, q dips by up to 120 mV for about a
+nanosecond after the falling edge in cycles decided at code 3, more than twice the 53 mV step.
+
+The table gives both figures from short runs of the modulator deck (`mod_dc.inc` with 40
+settling and 20 decoded cycles, so 4 or 5 falling steps), with this adder and retiming, the
+first-cut comparator and ladder, and the core from its schematic. The first-cut adder was run
+the same way at tt and ss_hot, with the 2 ns step limit that the deck had then and an earlier
+state of the retiming latch.
+
+| Corner, rate | `loop_delay_ts` | `loop_delay_q_ts` | Residual against 0.53 |
+|---|---|---|---|
+| tt, 16 MS/s | 0.508 | 0.520 | -0.010 |
+| ss_hot, 16 MS/s | 0.512 | 0.524 | -0.006 |
+| ss_cold, 16 MS/s | 0.512 | 0.523 | -0.007 |
+| ff_cold, 16 MS/s | 0.505 | 0.516 | -0.014 |
+| tt, 8 MS/s | 0.504 | 0.510 | -0.020 |
+| ss_hot, 8 MS/s | 0.506 | 0.512 | -0.018 |
+| ff_cold, 8 MS/s | 0.503 | 0.508 | -0.022 |
+| tt, 16 MS/s, first-cut adder | 0.509 | 0.538 | +0.008 |
+| ss_hot, 16 MS/s, first-cut adder | 0.514 | 0.542 | +0.012 |
+
+With the first-cut adder the 50% point understates the delay, because the 4 ns pole has a long
+tail. The area above its normalised step, which is the delay that a pole adds at low
+frequency, was 0.552 Ts at tt and 0.557 Ts at ss_hot in the same runs, outside the budget.
+With the 1.4 ns pole the two measures differ by at most 0.003 Ts.
+
+The delay in periods is shorter in the slow rate, because the latch, driver and adder take
+about the same time in nanoseconds. The fast rate sits 0.006 to 0.014 Ts below the design
+point and the slow rate 0.018 to 0.022 Ts below it, so ff_cold at 8 MS/s misses the ±0.02 Ts
+budget by 0.002 Ts. Coefficients for τd = 0.52 would put both rates within ±0.012 Ts. They
+need a2 = 2.02 in the network and k0 = 0.915 in the adder, and are not built yet.
 
 ## Trim code
 
