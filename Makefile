@@ -2,7 +2,7 @@
 CONFIG := signoff/zebdualrate.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := ota_ac ota_stb bias_start cmp_offset dac_match clocking_tb mod_dc_fast mod_dc_slow
+BENCHES := ota_ac ota_stb bias_start cmp_offset dac_match clocking_tb network_ac mod_dc_fast mod_dc_slow
 
 .PHONY: all setup run test pytest layout signoff pending $(BENCHES) clean
 
