@@ -2,9 +2,9 @@
 CONFIG := signoff/zebdualrate.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := ota_ac ota_stb bias_start cmp_offset dac_match clocking_tb network_ac mod_dc_fast mod_dc_slow
+BENCHES := ota_ac ota_stb bias_start cmp_offset cmp_thresholds dac_match clocking_tb network_ac mod_dc_fast mod_dc_slow
 
-.PHONY: all setup run test pytest layout signoff pending $(BENCHES) clean
+.PHONY: all setup run test pytest layout signoff pending mod_tone crossings $(BENCHES) clean
 
 all: run
 
@@ -17,6 +17,18 @@ run: setup layout
 
 $(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# tone runs on transistors, outside CI: make mod_tone CORNER=ss_hot RATE=fast
+RATE ?= fast
+mod_tone: layout
+	signoff sim benches/tone.toml mod_tone_$(RATE) --corner $(CORNER)
+
+CROSSINGS := ss_cold,ff_hot_low,ss_bcs_cold,ff_wcs_hot
+
+# each block's shortest bench at the crossings of the ranges, and the supply ramps, outside CI
+crossings: layout
+	signoff sim -j 2 benches/crossings.toml bias_ramp --corner tt,ss_hot,ss_cold,ff_cold,$(CROSSINGS)
+	signoff sim -j 2 benches/crossings.toml ota_ac ota_stb bias_start cmp_offset cmp_thresholds dac_match clocking_tb --corner $(CROSSINGS) --samples 0
 
 pytest: setup
 	$(PYTHON) -m pytest -q

@@ -1,7 +1,9 @@
 comparator offset, decision time and current on the ladder
 
 * The input is set by parameters, so each step of the control block reuses
-* this netlist after alterparam. The control block repeats the timing.
+* this netlist after alterparam. The control block repeats the timing. Every
+* transient limits its step to 0.5 ns, a quarter of a clock edge at most
+* (design failure notes).
 .param tclk=62.5n tdel=20n hold=2
 .param center=0 span=48m cycles=16 overdrive=0
 
@@ -55,7 +57,7 @@ save v(vdd) v(clk) v(outp)
 let center = 0
 let span = 48e-3
 let cycles = 16
-tran 5n 1.2u
+tran 1n 1.2u 0 0.5n
 let vh = v(vdd)[0]/2
 let tx = -1
 meas tran tx when v(outp)=$&vh rise=1 td=$&tstart
@@ -75,7 +77,7 @@ alterparam center = $&center
 alterparam span = 4m
 alterparam cycles = 20
 reset
-tran 5n 1.45u
+tran 1n 1.45u 0 0.5n
 let vh = v(vdd)[0]/2
 let tx = -1
 meas tran tx when v(outp)=$&vh rise=1 td=$&tstart
@@ -96,7 +98,7 @@ alterparam span = 0
 alterparam overdrive = 1m
 reset
 save v(vdd) v(clk) v(outp) i(vddc)
-tran 5n 520n
+tran 1n 520n 0 0.5n
 let vh = v(vdd)[0]/2
 let tup = tdel + 5*tclk - 1n
 let tdown = tdel + 6*tclk - 1n

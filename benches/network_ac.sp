@@ -55,7 +55,7 @@ XDAC vref 0 u0 u1 u2 ub0 ub1 ub2 gp gn ap an dac
 
 * One network unit of each kind on its own, for RC against Ts at this corner
 VRM rms 0 {vref/4}
-XRM rms 0 0 rppd w=1u l=986u b=0
+XRM rms 0 0 rppd w=1u l=1049.41u b=0
 VCM cms 0 dc 0 ac 1
 XCM cms 0 cap_cmim w=11.36u l=11.36u
 
@@ -90,7 +90,7 @@ let a2_prime = imag(t)*wts
 print a1_prime a2_prime
 
 * RC against Ts from one unit of each kind and the code, against their typical values
-let rc_over_ts = (op1.runit/253.39e3)*(ac1.cunit/195.39e-15)*(13 + op1.trim_code)/16
+let rc_over_ts = (op1.runit/269.68e3)*(ac1.cunit/195.39e-15)*(13 + op1.trim_code)/16
 let a1_prime_exact_rc = a1_prime*rc_over_ts^2
 let a2_prime_exact_rc = a2_prime*rc_over_ts
 print rc_over_ts a1_prime_exact_rc a2_prime_exact_rc

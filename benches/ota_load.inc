@@ -34,22 +34,22 @@ RINN vinns vinn 100
 
 XBIAS vdd 0 rate ib bias
 
-* DAC legs, three 253k units per node, returned to VREF/2 so that the
-* network sees the average of the DAC levels
+* DAC legs, three 269.7k units per node as in the dac, returned to VREF/2 so
+* that the network sees the average of the DAC levels
 VDACM dacms 0 {vref/2}
 RDACM dacms dacm 10
-XDGP1 gp dacm 0 rppd w=1u l=986u b=0
-XDGP2 gp dacm 0 rppd w=1u l=986u b=0
-XDGP3 gp dacm 0 rppd w=1u l=986u b=0
-XDAP1 ap dacm 0 rppd w=1u l=986u b=0
-XDAP2 ap dacm 0 rppd w=1u l=986u b=0
-XDAP3 ap dacm 0 rppd w=1u l=986u b=0
-XDGN1 gn dacm 0 rppd w=1u l=986u b=0
-XDGN2 gn dacm 0 rppd w=1u l=986u b=0
-XDGN3 gn dacm 0 rppd w=1u l=986u b=0
-XDAN1 an dacm 0 rppd w=1u l=986u b=0
-XDAN2 an dacm 0 rppd w=1u l=986u b=0
-XDAN3 an dacm 0 rppd w=1u l=986u b=0
+XDGP1 gp dacm 0 rppd w=1u l=1049.41u b=0
+XDGP2 gp dacm 0 rppd w=1u l=1049.41u b=0
+XDGP3 gp dacm 0 rppd w=1u l=1049.41u b=0
+XDAP1 ap dacm 0 rppd w=1u l=1049.41u b=0
+XDAP2 ap dacm 0 rppd w=1u l=1049.41u b=0
+XDAP3 ap dacm 0 rppd w=1u l=1049.41u b=0
+XDGN1 gn dacm 0 rppd w=1u l=1049.41u b=0
+XDGN2 gn dacm 0 rppd w=1u l=1049.41u b=0
+XDGN3 gn dacm 0 rppd w=1u l=1049.41u b=0
+XDAN1 an dacm 0 rppd w=1u l=1049.41u b=0
+XDAN2 an dacm 0 rppd w=1u l=1049.41u b=0
+XDAN3 an dacm 0 rppd w=1u l=1049.41u b=0
 
 * Adder as the next stage, direct-path units held at one code. Its reference
 * is a DC source of its own, so that an AC signal on VREF reaches the outputs

@@ -5,9 +5,10 @@
 XRYP YN QP VSS rppd w=0.5u l=38.11u b=0
 XRYN YP QN VSS rppd w=0.5u l=38.11u b=0
 
-* shunt to VSS sets alpha and puts q near 0.30 V
-XRGP QP VSS VSS rppd w=0.5u l=61.76u b=0
-XRGN QN VSS VSS rppd w=0.5u l=61.76u b=0
+* Shunt to VSS sets alpha = 0.514 and puts q near 0.30 V. It takes up what the longer
+* direct-path units give back, so alpha and the 10k node stay as they were.
+XRGP QP VSS VSS rppd w=0.5u l=61.03u b=0
+XRGN QN VSS VSS rppd w=0.5u l=61.03u b=0
 
 * direct path, three units, own resistors
 XD0 VREF VSS P0 PB0 QP QN VSS dpleg
@@ -19,14 +20,14 @@ XCWQN QN VSS cparasitic c=15f
 .ends adder
 
 * Direct-path unit, built like a DAC unit: P high puts VSS on QP.
-* 3 x 178k against 19.5k from y gives beta/alpha = g k0 = 0.327.
+* 3 x 182.6k against 19.5k from y gives beta/alpha = g k0 = 0.35 x 0.915 = 0.320.
 * The node is 10k, so that its pole with the resistor ends and the comparator
 * inputs stays near 1.4 ns. It is loop delay.
 .subckt dpleg VREF VSS P PB QP QN SUB
-XRREF VREF XREF SUB rppd w=0.5u l=351.11u b=0
-XRSS VSS XSS SUB rppd w=0.5u l=351.11u b=0
+XRREF VREF XREF SUB rppd w=0.5u l=359.23u b=0
+XRSS VSS XSS SUB rppd w=0.5u l=359.23u b=0
 
-* 2u/0.13u: under 0.5% of a 178k unit at ss, -40 C
+* 2u/0.13u: under 0.5% of a 183k unit at ss, -40 C
 XM1 XREF PB QP SUB sg13_lv_nmos w=2u l=0.13u ng=1
 XM2 XREF P QN SUB sg13_lv_nmos w=2u l=0.13u ng=1
 XM3 XSS P QP SUB sg13_lv_nmos w=2u l=0.13u ng=1

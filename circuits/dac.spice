@@ -13,9 +13,9 @@ XU2A VREF VSS U2 UB2 AP AN VSS dacleg
 * switches only steer their far ends, which sit at the 0.25 V summing nodes, so
 * every switch keeps at least 0.8 V of gate drive. U high puts VSS on the P node.
 .subckt dacleg VREF VSS U UB P N SUB
-* 3 x 253.4k = n2 R, the input resistor's value, same unit as the network
-XRREF VREF XREF SUB rppd w=1u l=986u b=0
-XRSS VSS XSS SUB rppd w=1u l=986u b=0
+* 3 x 269.7k = n2 R, the input resistor's value, same unit as the network
+XRREF VREF XREF SUB rppd w=1u l=1049.41u b=0
+XRSS VSS XSS SUB rppd w=1u l=1049.41u b=0
 
 * 4u/0.13u: about 0.15% of a unit at ss, -40 C, 1.08 V
 XM1 XREF UB P SUB sg13_lv_nmos w=4u l=0.13u ng=2

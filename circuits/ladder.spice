@@ -1,17 +1,20 @@
-* ladder: quantizer thresholds from VREF, 5 uA string with decoupled taps
+* ladder: quantizer thresholds from VREF, 8 uA string with matched taps
 
 .subckt ladder VREF VSS TH TM TL
-* String of 100 kOhm in the ratio 17:3:3:27. Lengths include the 35 Ohm of
+* String of 62.5 kOhm in the ratio 17:3:3:27. Lengths include the 35 Ohm of
 * each contact, so the taps land on 0.33, 0.30 and 0.27 V at typical.
-XRT VREF TH VSS rppd w=1u l=132.07u b=0
-XRH TH TM VSS rppd w=1u l=23.08u b=0
-XRL TM TL VSS rppd w=1u l=23.08u b=0
-XRB TL VSS VSS rppd w=1u l=209.9u b=0
+XRT VREF TH VSS rppd w=1u l=82.44u b=0
+XRH TH TM VSS rppd w=1u l=14.32u b=0
+XRL TM TL VSS rppd w=1u l=14.32u b=0
+XRB TL VSS VSS rppd w=1u l=131.1u b=0
 
-* tap decoupling
-XCH TH VSS cap_cmim w=13u l=13u ; 0.25 pF against the reference-pair kickback
-XCM TM VSS cap_cmim w=13u l=13u
-XCL TL VSS cap_cmim w=13u l=13u
+* Tap capacitance matched to the adder node. The reference gates must see the
+* same kickback as the signal gates on QP and QN, or the outer thresholds
+* scale. Larger caps move them outwards and smaller ones inwards, by about
+* 0.45 mV for each fF, so this value follows the adder (see cmp_thresholds).
+XCH TH VSS cap_cmim w=6u l=6u ; 54 fF
+XCM TM VSS cap_cmim w=6u l=6u
+XCL TL VSS cap_cmim w=6u l=6u
 
 XCWH TH VSS cparasitic c=10f
 XCWM TM VSS cparasitic c=10f

@@ -6,7 +6,7 @@ case, its severity, the fix that is now in the design (or why there is none) and
 that covers it. Rows R1 to R8 come from the first review of the plan. Rows S1 and S2 are later
 cases, S1 from a second reading of the plan and S2 found while deriving the network. Rows N1 to
 N4 come from a review of the netlists as first built. N1 showed that S2 was wrong, and S2 is
-kept with its correction.
+kept with its correction. Row N5 builds the re-centred coefficients that N1 and N2 left open.
 
 .. list-table::
    :header-rows: 1
@@ -95,10 +95,11 @@ kept with its correction.
      - Shunt 2kR = 40 kΩ. The derivation in ``network.md`` and ``model/network.py`` counts the
        DAC leg, the shunt kR and Cp: a1' = (2/n2 + 1/k)/n2 and a2' = (3 + Cp/C)/n2. Cp is
        0.70 pF (0.43 pF of it rppd ends), which raises a2' by 7.4% at 16 MS/s and 3.9% at
-       8 MS/s. The n2 that centres a2' between the rates is not built yet.
-     - ``tests/test_network.py`` reads the rcnet and dac netlists and fails on the 32.2 kΩ
-       shunt. ``network_ac`` measures a1' and a2' at every corner in both rates, and its a1' row
-       fails on the 32.2 kΩ shunt.
+       8 MS/s. The n2 that centres a2' between the rates is built in N5.
+     - ``tests/test_network.py`` reads the rcnet and dac netlists and fails on a shunt sized
+       without the DAC leg (32.2 kΩ at the first n2, 29.6 kΩ at the n2 of N5). ``network_ac``
+       measures a1' and a2' at every corner in both rates, and its a1' row fails on that shunt
+       (a1' = 0.406 and 0.399).
    * - N2
      - The loop delay was outside its budget. The 20 kΩ quantizer node, with 33 fF at each
        direct-path resistor end, made a pole of about 4 ns, and ``loop_delay`` stopped at the
@@ -109,8 +110,8 @@ kept with its correction.
      - Every adder resistor is halved (10 kΩ node, 17 fF per direct-path end, pole near
        1.4 ns) and the direct-path switches are 2 µm wide. The delay to the q step is now
        0.516 to 0.524 Ts at 16 MS/s over the corners and 0.508 to 0.512 Ts at 8 MS/s, so
-       ff_cold at 8 MS/s is 0.002 Ts outside the budget. Coefficients for τd = 0.52
-       (a2 = 2.02, k0 = 0.915) would centre both rates and are not built yet.
+       ff_cold at 8 MS/s was 0.002 Ts outside the budget. Coefficients for τd = 0.52
+       (a2 = 2.02, k0 = 0.915) centre both rates (N5).
      - ``mod_dc_fast`` and ``mod_dc_slow`` print ``loop_delay_q_ts`` at every corner they run.
    * - N3
      - In ``rt_latch`` the select U came through two inverters and UB through one, so a DAC
@@ -129,3 +130,19 @@ kept with its correction.
      - The comment is corrected. The kit model carries the resistor ends, so the stability
        bench already saw them.
      - ``ota_stb`` (``cm_phase_margin_deg``) at every corner.
+   * - N5
+     - The coefficients were designed for 0.53 Ts with Cp left out of n2. ``network_ac`` read
+       a2' 7.4% (16 MS/s) and 3.9% (8 MS/s) above its design value at tt, and the delay to q
+       of N2 left the slow rate 0.018 to 0.022 Ts short of 0.53.
+     - serious
+     - Re-centred for τd = 0.52 with the mean Cp/C of the two rates in n2: a2 = 2.02
+       (a2' = 0.707), k0 = 0.915, n2 = 4.497 (every input and DAC unit rppd 1 µm by
+       1049.41 µm), shunt 1 µm by 137.575 µm, direct-path units 0.5 µm by 359.23 µm and adder
+       shunts 0.5 µm by 61.03 µm, so α stays 0.514. ``model/network.py`` derives every length.
+       The a1 and a2 rows were re-argued around the new a2' (Loop filter network, Limits of the
+       network rows).
+     - ``tests/test_network.py`` checks the rcnet, dac and adder netlists against the derivation.
+       ``network_ac`` at every corner in both rates (a2' 0.719 and 0.695 at tt). ``ota_ac`` and
+       ``ota_stb`` on the extracted core at every corner in both rates. ``signoff run
+       signoff/zebdualrate_core.toml`` (SIGNOFF PASS). The short loop-delay runs of the loop
+       notes at every corner in both rates.

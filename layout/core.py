@@ -33,8 +33,8 @@ MOS = {
 }
 # rppd: width, total length, straight segments in series
 RES = {
-    "XRI": (1.0, 986.0, 8),
-    "XRSH": (1.0, 155.0, 2),
+    "XRI": (1.0, 1049.41, 8),
+    "XRSH": (1.0, 137.575, 2),
     "XRZ": (1.0, 15.5, 2),
     "XRS": (0.5, 780.0, 6),
     "XRSB": (0.5, 390.0, 4),

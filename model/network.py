@@ -5,6 +5,11 @@ from pathlib import Path
 
 import sympy
 
+# design point: total loop delay to the quantizer input in periods, and the filter scale g
+DESIGN_DELAY = 0.52
+FILTER_SCALE = 0.35
+
+
 # delay compensation for NRZ feedback and NTF (1 - 1/z)^2
 def coefficients(delay):
     """a1, a2 and the direct path k0 for a total loop delay in periods (0 < delay < 1)."""
@@ -86,6 +91,12 @@ def mim_capacitance(w, l):
     return MIM_AREA_CAP * w * l + MIM_PERIMETER_CAP * 2 * (w + l)
 
 
+def rppd_length(w, resistance, grid=0.005):
+    """Length in um of an unbent rppd of the given resistance, on the 5 nm grid."""
+    length = (resistance - 2 * RPPD_HEAD / w) * (w + RPPD_WIDTH_GROWTH) / RPPD_SHEET
+    return round(round(length / grid) * grid, 3)
+
+
 # netlist reading
 _DEVICE = re.compile(r"^(X\w+)\s+(.*?)\s+(rppd|cap_cmim)\s+(.*)$", re.M)
 
@@ -108,6 +119,72 @@ def _subckt(text, name):
 # Node a also carries switch junctions and the nodes of the unused bank and trim units. This
 # share is taken from network_ac at tt (Cp from a2', less the rppd ends) for each rate.
 NODE_A_SWITCHES = {"fast": 277e-15, "slow": 332e-15}
+
+# network units at typical
+CAP_UNIT_SIDE = 11.36   # um, Cu = 0.195 pF
+BASE_UNITS = 16         # C at code 3
+UNIT_WIDTH = 1.0        # um, input and DAC units and the shunt
+UNITS_PER_LEG = 3
+
+
+def centred_network(a1, a2, period=62.5e-9, switches=NODE_A_SWITCHES, iterations=20):
+    """n2 and k that put a2' of the two rates equally far either side of a2.
+
+    Cp is the rppd ends on node a (three input units, three DAC units and the shunt, all of
+    which grow with n2) plus the switch share of each rate, and the slow bank doubles C.
+    Returns n2, k, the mean Cp/C of the two rates and the unit and shunt lengths in um.
+    """
+    capacitance = BASE_UNITS * mim_capacitance(CAP_UNIT_SIDE, CAP_UNIT_SIDE)
+    resistance = period / capacitance
+    n2, k = ratios(a1, a2)
+    for _ in range(iterations):
+        unit = rppd_length(UNIT_WIDTH, UNITS_PER_LEG * n2 * resistance)
+        shunt = rppd_length(UNIT_WIDTH, 2 * k * resistance)
+        ends = 2 * UNITS_PER_LEG * rppd_end_capacitance(UNIT_WIDTH, unit)
+        ends += rppd_end_capacitance(UNIT_WIDTH, shunt)
+        parasitic = ((ends + switches["fast"]) / capacitance
+                     + (ends + switches["slow"]) / (2 * capacitance)) / 2
+        n2, k = ratios(a1, a2, parasitic)
+    unit = rppd_length(UNIT_WIDTH, UNITS_PER_LEG * n2 * resistance)
+    shunt = rppd_length(UNIT_WIDTH, 2 * k * resistance)
+    return n2, k, parasitic, unit, shunt
+
+
+# Adder: 0.5 um rppd, 19.5k from y, a shunt to VSS and three direct-path units. alpha is held
+# at the 10k adder's 0.51375 when k0 moves, so the node and the thresholds at y stay put.
+ADDER_WIDTH = 0.5
+ADDER_FROM_Y = 38.11    # um
+ADDER_ALPHA = 0.51375
+
+
+def adder_gains(from_y, shunt, unit, w=ADDER_WIDTH):
+    """alpha, beta/alpha and the node resistance of the adder, lengths in um."""
+    conductances = (1 / rppd_resistance(w, from_y), 1 / rppd_resistance(w, shunt),
+                    UNITS_PER_LEG / rppd_resistance(w, unit))
+    total = sum(conductances)
+    return conductances[0] / total, conductances[2] / conductances[0], 1 / total
+
+
+def adder_lengths(direct, alpha=ADDER_ALPHA, from_y=ADDER_FROM_Y, w=ADDER_WIDTH):
+    """Direct-path unit and shunt lengths in um for beta/alpha = g k0 at a given alpha."""
+    from_y_conductance = 1 / rppd_resistance(w, from_y)
+    unit = UNITS_PER_LEG / (direct * from_y_conductance)
+    shunt = 1 / (from_y_conductance / alpha - from_y_conductance - UNITS_PER_LEG / unit)
+    return rppd_length(w, unit), rppd_length(w, shunt)
+
+
+def design(delay=DESIGN_DELAY, scale=FILTER_SCALE):
+    """Every coefficient and unit length of the loop for one design delay."""
+    a1, a2, k0 = coefficients(delay)
+    n2, k, parasitic, unit, shunt = centred_network(scale * a1, scale * a2)
+    direct_unit, adder_shunt = adder_lengths(scale * k0)
+    return {
+        "a1": a1, "a2": a2, "k0": k0,
+        "a1_prime": scale * a1, "a2_prime": scale * a2,
+        "n2": n2, "k": k, "parasitic": parasitic,
+        "unit_length": unit, "shunt_length": shunt,
+        "direct_unit_length": direct_unit, "adder_shunt_length": adder_shunt,
+    }
 
 
 def netlist_network(rcnet_text, dac_text, period=62.5e-9, base_units=16):
@@ -181,6 +258,11 @@ def netlist_coefficients(values, rate="fast", parasitic_capacitance=None):
 
 def main():
     root = Path(__file__).resolve().parents[1]
+    target = design()
+    print(f"design for {DESIGN_DELAY} Ts: a2 = {target['a2']:.3f}, k0 = {target['k0']:.4f}, "
+          f"n2 = {target['n2']:.4f}, k = {target['k']:.4f}, mean Cp/C = {target['parasitic']:.3f}")
+    print(f"units: rppd 1u x {target['unit_length']:g}u, shunt 1u x {target['shunt_length']:g}u, "
+          f"direct path 0.5u x {target['direct_unit_length']:g}u, adder shunt 0.5u x {target['adder_shunt_length']:g}u")
     values = netlist_network((root / "circuits" / "rcnet.spice").read_text(),
                              (root / "circuits" / "dac.spice").read_text())
     print(f"rppd ends on node a: {values['node_a_ends'] * 1e15:.0f} fF")

@@ -6,10 +6,12 @@ import sympy
 from model import network
 
 ROOT = Path(__file__).resolve().parents[1]
-A1, A2 = 0.35, 0.35 * 2.03
+A1, A2 = 0.35, 0.35 * 2.02
 
 
 def test_coefficients_follow_the_delay_formulas():
+    assert network.DESIGN_DELAY == 0.52
+    assert network.coefficients(0.52) == pytest.approx((1.0, 2.02, 0.9152))
     assert network.coefficients(0.53) == pytest.approx((1.0, 2.03, 0.935), abs=5e-4)
     assert network.coefficients(0.5) == pytest.approx((1.0, 2.0, 0.875))
     with pytest.raises(ValueError):
@@ -27,8 +29,8 @@ def test_network_realises_cifb_filter():
 
 def test_ratios_give_back_the_scaled_coefficients():
     n2, k = network.ratios(A1, A2)
-    assert n2 == pytest.approx(4.2226, rel=1e-3)
-    assert k == pytest.approx(0.9959, rel=1e-3)
+    assert n2 == pytest.approx(4.2433, rel=1e-3)
+    assert k == pytest.approx(0.9864, rel=1e-3)
     h, (s, r, c, cp, ks, n2s) = network.transfer()
     value = h.subs({ks: k, n2s: n2, r: 1, c: 1, cp: 0})
     for point in (0.3j, 2.0j):
@@ -53,10 +55,47 @@ def test_shunt_without_the_dac_leg_misses_a1():
 
 
 def test_kit_device_formulas():
-    # the 253.4k DAC unit and the 33 fF ends of a direct-path resistor
-    assert network.rppd_resistance(1, 986) == pytest.approx(253.4e3, rel=1e-3)
-    assert network.rppd_end_capacitance(0.5, 702.5) == pytest.approx(33.4e-15, rel=1e-2)
+    # the 269.7k DAC unit and the 17 fF ends of a direct-path resistor
+    assert network.rppd_resistance(1, 1049.41) == pytest.approx(269.7e3, rel=1e-3)
+    assert network.rppd_length(1, network.rppd_resistance(1, 1049.41)) == 1049.41
+    assert network.rppd_end_capacitance(0.5, 359.23) == pytest.approx(17.1e-15, rel=1e-2)
     assert network.mim_capacitance(11.36, 11.36) == pytest.approx(0.1954e-12, rel=1e-3)
+
+
+def test_design_centres_a2_between_the_rates():
+    design = network.design()
+    assert design["n2"] == pytest.approx(4.497, abs=1e-3)
+    assert design["k"] == pytest.approx(0.886, abs=1e-3)
+    assert design["unit_length"] == 1049.41
+    assert design["shunt_length"] == 137.575
+    # Cp/C of each rate with the ends of these units
+    fast = (3 + 0.233) / design["n2"]
+    slow = (3 + 0.125) / design["n2"]
+    assert (fast + slow) / 2 == pytest.approx(A2, rel=2e-3)
+    assert fast == pytest.approx(0.719, abs=1e-3)
+    assert slow == pytest.approx(0.695, abs=1e-3)
+
+
+def test_adder_keeps_alpha_with_the_new_direct_path():
+    design = network.design()
+    assert design["direct_unit_length"] == 359.23
+    assert design["adder_shunt_length"] == 61.03
+    alpha, direct, node = network.adder_gains(38.11, 61.03, 359.23)
+    assert alpha == pytest.approx(0.514, abs=5e-4)
+    assert direct == pytest.approx(0.35 * 0.9152, rel=1e-3)
+    assert node == pytest.approx(10.0e3, rel=0.01)
+    # the adder for 0.53 Ts had the same alpha and node
+    assert network.adder_gains(38.11, 61.76, 351.11)[::2] == pytest.approx((alpha, node), rel=1e-4)
+
+
+def test_adder_netlist_matches_the_design():
+    adder = (ROOT / "circuits" / "adder.spice").read_text()
+    top = network._devices(network._subckt(adder, "adder"))
+    unit = network._devices(network._subckt(adder, "dpleg"))
+    design = network.design()
+    assert top["XRYP"][2]["l"] == top["XRYN"][2]["l"] == network.ADDER_FROM_Y
+    assert top["XRGP"][2]["l"] == top["XRGN"][2]["l"] == design["adder_shunt_length"]
+    assert unit["XRREF"][2]["l"] == unit["XRSS"][2]["l"] == design["direct_unit_length"]
 
 
 def _netlist(rcnet=None):
@@ -66,7 +105,8 @@ def _netlist(rcnet=None):
 
 def _check_netlist(values):
     """The netlist against the derivation: equal legs, n2 and k within 1% of the design."""
-    n2, k = network.ratios(A1, A2)
+    design = network.design()
+    n2, k = design["n2"], design["k"]
     assert values["dac_a"] == pytest.approx(values["input_a"], rel=5e-3)
     assert values["dac_g"] == pytest.approx(values["input_g"], rel=5e-3)
     assert values["input_a"] / values["resistance"] == pytest.approx(n2, rel=0.01)
@@ -80,20 +120,23 @@ def test_netlist_matches_the_derivation():
 
 
 def test_netlist_check_catches_the_shunt_without_the_dac_leg():
-    old = (ROOT / "circuits" / "rcnet.spice").read_text().replace("l=155u", "l=124.9u")
-    values = _netlist(old)
-    assert network.netlist_coefficients(values, parasitic_capacitance=0.0)[0] == pytest.approx(0.406, abs=2e-3)
+    # sized from a1' = (1/n2 + 1/k)/n2 at n2 = 4.497: 2kR = 29.6k
+    text = (ROOT / "circuits" / "rcnet.spice").read_text()
+    assert "l=137.575u" in text
+    values = _netlist(text.replace("l=137.575u", "l=114.89u"))
+    assert network.netlist_coefficients(values, parasitic_capacitance=0.0)[0] == pytest.approx(0.399, abs=2e-3)
     with pytest.raises(AssertionError):
         _check_netlist(values)
 
 
 def test_node_a_capacitance_from_the_netlist():
     values = _netlist()
-    # 3 input and 3 DAC ends of 69 fF and the shunt's 11 fF
-    assert values["node_a_ends"] == pytest.approx(426e-15, rel=0.01)
+    # 3 input and 3 DAC ends of 74 fF and the shunt's 10 fF
+    assert values["node_a_ends"] == pytest.approx(451e-15, rel=0.01)
     for rate in ("fast", "slow"):
         a1, a2, parasitic = network.netlist_coefficients(values, rate)
         print(f"{rate}: Cp/C = {parasitic:.3f}, a1' = {a1:.3f}, a2' = {a2:.3f}")
         assert a1 == pytest.approx(A1, rel=0.01)
-        # Cp raises a2' by 4% (slow) to 7.5% (fast) at RC = Ts, inside the network_a2 row
-        assert 0.702 * 1.05 < a2 < 0.806 * 0.95
+        # a2' within 2% of 0.707 either way at RC = Ts, inside the network_a2 row
+        assert a2 == pytest.approx(A2, rel=0.02)
+        assert 0.660 * 1.05 < a2 < 0.760 * 0.95

@@ -55,34 +55,40 @@ down, so each bank pair is point-symmetric. Bottom plates reach channel 1 on Met
 their column, one line a net, and top plates on a TopMetal2 strap over the column. The dummy
 units have both plates tied to VSS, so extraction drops them.
 
-The long resistors are drawn as straight segments in series (986u as 8 x 123.25u), joined by
+The long resistors are drawn as straight segments in series (1049.41u as seven segments of
+131.175u and one of 131.185u), joined by
 Metal1 at alternate ends so that both ends of a unit lie next to its channel. The schematic
 keeps one instance of the full length, because LVS merges series segments. Segment lengths are
 kept on the 5 nm grid, and the last segment takes the remainder. Each joint adds two end
 resistances in the extracted netlist. The kit's rppd model gives each end 35 Ohm um / w
-(rzspec), so the seven joints of an input unit add 490 Ohm, 0.19% of its 253 kOhm. Every unit
+(rzspec), so the seven joints of an input unit add 490 Ohm, 0.18% of its 270 kOhm. Every unit
 of one kind has the same number of joints, so the ratios are kept.
 
 ## Results
 
 From `signoff run signoff/zebdualrate_core.toml` on the layout built by
-`klayout -b -r layout/core.py`. Extraction is capacitance only.
+`klayout -b -r layout/core.py`, with the network units for a loop delay of 0.52 Ts (input units
+1 µm by 1049.41 µm, shunt 1 µm by 137.575 µm). Extraction is capacitance only.
 
 | Check or figure | Result |
 |---|---|
 | DRC, the kit's KLayout deck with the maximal rules | no violation (density and antenna rules not run) |
 | LVS | 106 devices and 16 ports match, after parallel parts and series segments are merged |
-| Area (core.area_um2) | 114176 um² (278.2 x 410.4 um) |
-| Extracted wiring capacitance (core.wiring_fF) | 5398 fF |
+| Area (core.area_um2) | 114506 um² (278.2 x 411.6 um) |
+| Extracted wiring capacitance (core.wiring_fF) | 5522 fF |
 | Planted fault `mim_topvia_row_missing` | caught by LVS |
-| Row core_ota_ugf_fast, extracted | 85.2, 66.4, 64.0 and 111.3 MHz at tt, ss_hot, ss_cold and ff_cold (at least 60) |
+| Row core_ota_ugf_fast, extracted | 84.8, 66.1, 63.8 and 110.8 MHz at tt, ss_hot, ss_cold and ff_cold (at least 60) |
 
 The run ends SIGNOFF PASS. The unity-gain frequency on the extracted core is 17 to 18% below
-the schematic's (104.2, 81.3, 77.4 and 136.0 MHz), and ss_cold keeps 6.7% above its limit.
+the schematic's (103.3, 80.5, 76.8 and 134.6 MHz from `signoff sim signoff/zebdualrate.toml
+ota_ac --schematic --corner CORNER --at rate=1`), and ss_cold keeps 6.3% above its limit. The
+longer input units made the cell 1.2 µm taller, because their segments now reach past those of
+the CM divider, and added 124 fF of wiring, 116 fF of it to VSS and VDD.
 
-Of the 5398 fF, 3564 fF lie between signal nets and VSS or VDD (VSS is also the substrate), and
-1834 fF between signal nets. The loads on the loop nodes, summed from
-`build/signoff/zebdualrate_core/netlists/core.spice` of the same run:
+Of the 5522 fF, 3680 fF lie between signal nets and VSS or VDD (VSS is also the substrate), and
+1843 fF between signal nets. The loads on the loop nodes, summed from
+`build/signoff/zebdualrate_core/netlists/core.spice` of the same run, are the same as with the
+986 µm units:
 
 | Net | Total, fF | To VSS, fF | Largest couplings, fF |
 |---|---|---|---|

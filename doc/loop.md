@@ -14,8 +14,8 @@ its VREF resistor on the N node, which subtracts from the side that the input ra
 ## DAC
 
 Each of the three main units has two resistor pairs, one into the summing nodes `g` and one
-into the inner nodes `a`. Every resistor is 253.4 kΩ (rppd, 1 µm by 986 µm), so three units in
-parallel are n2 R, the same as the input resistors. The resistors stay on VREF and VSS all the
+into the inner nodes `a`. Every resistor is 269.7 kΩ (rppd, 1 µm by 1049.41 µm), so three units
+in parallel are n2 R, the same as the input resistors. The resistors stay on VREF and VSS all the
 time and NMOS switches (4 µm by 0.13 µm) steer their far ends, which sit at the 0.25 V summing
 nodes. The switches keep at least 0.8 V of gate drive at 1.08 V, and the load on VREF does
 not depend on the code.
@@ -26,16 +26,22 @@ conducting switch as a share of the unit's 0.25 V (`switch_drop_pct`).
 
 ## Adder and direct path
 
-The quantizer input is a passive sum on each side: 19.5 kΩ from the OTA output, 31.5 kΩ to
-VSS and three direct-path units of 178 kΩ built like the DAC units. This gives
+The quantizer input is a passive sum on each side: 19.5 kΩ from the OTA output, 31.1 kΩ to
+VSS and three direct-path units of 182.6 kΩ (rppd 0.5 µm by 359.23 µm) built like the DAC
+units. This gives
 
 | Quantity | Value |
 |---|---|
 | α (from y) | 0.514 |
-| β (direct path, per volt of DAC output) | 0.168 |
-| β/α | 0.327 = g k0 |
+| β (direct path, per volt of DAC output) | 0.165 |
+| β/α | 0.320 = g k0 = 0.35 × 0.915 |
 | Common mode of q | 0.30 V |
 | Node resistance | 10 kΩ |
+
+For 0.53 Ts the units were 178 kΩ (β/α = 0.327) and the shunt 31.5 kΩ. When k0 moved to
+0.915 the shunt took up the conductance that the longer units gave back, so α, the node
+resistance and the thresholds at the filter output did not move. `model/network.py`
+(`adder_lengths`) sizes both from g k0 at the adder's α of 0.51375.
 
 The pole of this node is loop delay, because both the filter output and the direct path
 pass through it. The node carries the comparator inputs (about 60 fF), one end of each
@@ -45,22 +51,29 @@ first cut had every adder resistor twice as long. Its 20 kΩ node with 33 fF per
 end made a pole of about 4 ns and put the loop delay outside its budget (see below).
 
 The lower node resistance doubles the adder's load on the OTA, to 51 kΩ a side, which
-costs the OTA 1.7 to 2.9 dB of DC gain and a few MHz of unity-gain frequency. `ota_ac` on the
-drawn core reads, with the first-cut adder and with this one:
+costs the OTA 1.7 to 2.9 dB of DC gain and a few MHz of unity-gain frequency. The table gives
+`ota_ac` and `ota_stb` on the extracted core. The figure before an arrow is from the first-cut
+adder with the units for 0.53 Ts, and every other figure is from the adder, network and DAC
+legs for 0.52 Ts, from `signoff sim signoff/zebdualrate.toml ota_ac ota_stb --corner CORNER
+--at rate=0,1` at each corner.
 
-| Corner, rate | DC gain, dB | Unity-gain frequency, MHz |
-|---|---|---|
-| tt, 16 MS/s | 63.0 → 61.1 | 88.6 → 85.2 |
-| tt, 8 MS/s | 64.5 → 61.6 | |
-| ss_hot, 16 MS/s | 58.8 → 57.1 | 68.6 → 66.4 |
-| ss_hot, 8 MS/s | 61.3 → 58.6 | |
-| ss_cold, 16 MS/s | 65.2 → 62.9 | 67.9 → 64.0 |
-| ff_cold, 16 MS/s | 64.4 → 62.4 | 116.3 → 111.3 |
+| Corner, rate | DC gain, dB | Unity-gain frequency, MHz | Phase margin, differential / common mode, deg |
+|---|---|---|---|
+| tt, 16 MS/s | 63.0 → 61.1 | 88.6 → 84.8 | 71.7 / 69.1 |
+| tt, 8 MS/s | 64.5 → 61.6 | | 57.9 / 57.9 |
+| ss_hot, 16 MS/s | 58.8 → 57.1 | 68.6 → 66.1 | 75.9 / 68.1 |
+| ss_hot, 8 MS/s | 61.3 → 58.6 | | 61.7 / 59.0 |
+| ss_cold, 16 MS/s | 65.2 → 62.9 | 67.9 → 63.8 | 76.8 / 69.1 |
+| ss_cold, 8 MS/s | 62.4 | | 60.6 / 57.8 |
+| ff_cold, 16 MS/s | 64.4 → 62.4 | 116.3 → 110.8 | 66.5 / 68.8 |
+| ff_cold, 8 MS/s | 62.8 | | 53.3 / 56.1 |
 
-The figures are from `signoff sim signoff/zebdualrate.toml ota_ac --corner CORNER --at rate=0,1`,
-the first ones with the first-cut adder put back. `ota_stb` loses at most 2.8 degrees of
-phase margin, and its lowest margins are 53.0 degrees (differential) and 56.4 degrees (common
-mode) at ff_cold in the slow rate. The common mode of q stays at 0.30 V.
+Every row is met: the unity-gain frequency at 16 MS/s is at least 60 MHz, the DC gain at least
+50 dB and both phase margins at least 45 degrees. The unity-gain frequency in the slow rate
+(29.5 to 53.6 MHz) has no row. Against the same runs with the 0.53 Ts units, the re-centred set
+moved the unity-gain frequency by at most 0.5 MHz and the phase margins by at most 0.4 degrees,
+and the lowest margins are still those at ff_cold in the slow rate. By the resistor values the
+common mode of q moves from 0.299 V to 0.298 V.
 
 ## Quantizer
 
@@ -99,7 +112,7 @@ select, its complement and DOUT in every cycle (216 checks).
 
 ## Loop delay
 
-The loop coefficients are designed for a total delay of 0.53 Ts, and what is left
+The loop coefficients are designed for a total delay of 0.52 Ts, and what is left
 uncompensated must stay within ±0.02 Ts. The modulator benches print two figures.
 `loop_delay_ts` runs from the rising CLK edge to the DAC select of unit 0 crossing VDD/2,
 which is the half period plus the latch and driver. `loop_delay_q_ts` runs to 50% of the step
@@ -109,34 +122,37 @@ of q. Cycles in which the code rose are left out because the comparators' reset 
 q at the same time. With the first-cut comparator, q dips by up to 120 mV for about a
 nanosecond after the falling edge in cycles decided at code 3, more than twice the 53 mV step.
 
-The table gives both figures from short runs of the modulator deck (`mod_dc.inc` with 40
-settling and 20 decoded cycles, so 4 or 5 falling steps), with this adder and retiming, the
-first-cut comparator and ladder, and the core from its schematic. The first-cut adder was run
-the same way at tt and ss_hot, with the 2 ns step limit that the deck had then and an earlier
-state of the retiming latch.
+The table gives both figures from short runs of the modulator deck, with the network, DAC and
+adder for 0.52 Ts, this retiming, the first-cut comparator and ladder, and the core from its
+schematic. A short run is `mod_dc_fast.sp` or `mod_dc_slow.sp` with `settle=40 cycles=20`
+(4 or 5 falling steps at half-scale DC input), and it runs as `signoff sim CONFIG short_fast
+--corner CORNER` (`short_slow` at 8 MS/s). CONFIG is a copy of `signoff/zebdualrate.toml` whose
+cells are ota, rcnet, dac, adder, ladder, comparator, bias and clocking, all from their
+schematics.
 
-| Corner, rate | `loop_delay_ts` | `loop_delay_q_ts` | Residual against 0.53 |
+| Corner, rate | `loop_delay_ts` | `loop_delay_q_ts` | Residual against 0.52 |
 |---|---|---|---|
-| tt, 16 MS/s | 0.508 | 0.520 | -0.010 |
-| ss_hot, 16 MS/s | 0.512 | 0.524 | -0.006 |
-| ss_cold, 16 MS/s | 0.512 | 0.523 | -0.007 |
-| ff_cold, 16 MS/s | 0.505 | 0.516 | -0.014 |
-| tt, 8 MS/s | 0.504 | 0.510 | -0.020 |
-| ss_hot, 8 MS/s | 0.506 | 0.512 | -0.018 |
-| ff_cold, 8 MS/s | 0.503 | 0.508 | -0.022 |
-| tt, 16 MS/s, first-cut adder | 0.509 | 0.538 | +0.008 |
-| ss_hot, 16 MS/s, first-cut adder | 0.514 | 0.542 | +0.012 |
-
-With the first-cut adder the 50% point understates the delay, because the 4 ns pole has a long
-tail. The area above its normalised step, which is the delay that a pole adds at low
-frequency, was 0.552 Ts at tt and 0.557 Ts at ss_hot in the same runs, outside the budget.
-With the 1.4 ns pole the two measures differ by at most 0.003 Ts.
+| tt, 16 MS/s | 0.508 | 0.520 | 0.000 |
+| ss_hot, 16 MS/s | 0.512 | 0.524 | +0.004 |
+| ss_cold, 16 MS/s | 0.512 | 0.524 | +0.004 |
+| ff_cold, 16 MS/s | 0.505 | 0.516 | -0.004 |
+| tt, 8 MS/s | 0.504 | 0.510 | -0.010 |
+| ss_hot, 8 MS/s | 0.506 | 0.512 | -0.008 |
+| ss_cold, 8 MS/s | 0.506 | 0.512 | -0.008 |
+| ff_cold, 8 MS/s | 0.503 | 0.508 | -0.012 |
 
 The delay in periods is shorter in the slow rate, because the latch, driver and adder take
-about the same time in nanoseconds. The fast rate sits 0.006 to 0.014 Ts below the design
-point and the slow rate 0.018 to 0.022 Ts below it, so ff_cold at 8 MS/s misses the ±0.02 Ts
-budget by 0.002 Ts. Coefficients for τd = 0.52 would put both rates within ±0.012 Ts. They
-need a2 = 2.02 in the network and k0 = 0.915 in the adder, and are not built yet.
+about the same time in nanoseconds. Every residual is within ±0.012 Ts. The direct-path step
+on q is 51 to 52 mV at 16 MS/s and 53 mV at 8 MS/s. With the coefficients for 0.53 Ts the
+same runs gave delays within 0.001 Ts of these (ss_cold at 8 MS/s was not run), and against
+0.53 the slow rate was 0.018 to 0.022 Ts short, so ff_cold at 8 MS/s missed the budget.
+
+The first-cut adder, with every resistor twice as long, was run the same way at tt and ss_hot
+at 16 MS/s, with the 2 ns step limit that the deck had then and an earlier state of the
+retiming latch. It gave 0.538 and 0.542 Ts to the 50% point, and there the 50% point
+understates the delay, because the 4 ns pole has a long tail. The area above its normalised
+step, which is the delay that a pole adds at low frequency, was 0.552 Ts at tt and 0.557 Ts at
+ss_hot, outside the budget. With the 1.4 ns pole the two measures differ by at most 0.003 Ts.
 
 ## Trim code
 

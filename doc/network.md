@@ -58,27 +58,34 @@ n1 R (32.2 kΩ between the inner nodes), which realised a1' = 0.406 instead of 0
 Excess loop delay is compensated for NRZ feedback after Radjen, "Continuous-Time ΔΣ
 Modulators for Ultra-Low-Power Radios", chapter 5.2.1: with the total delay τd in periods,
 `a1 = 1`, `a2 = 1.5 + τd` and a direct path `k0 = τd²/2 + 1.5 τd` summed at the quantizer.
-We build for τd = 0.53, so a2 = 2.03 and k0 = 0.935. The filter output is scaled by
-g = 0.35 to keep the OTA swing small, which gives
+We build for τd = 0.52, so a2 = 2.02 and k0 = 0.915. The built loop has 0.516 to 0.524 Ts
+of delay to the quantizer input at 16 MS/s and 0.508 to 0.512 Ts at 8 MS/s (Feedback,
+quantizer and retiming, Loop delay), and 0.52 leaves both rates inside the ±0.02 Ts budget.
+The filter output is scaled by g = 0.35 to keep the OTA swing small, which gives
 
 | Quantity | Value |
 |---|---|
 | a1' = g a1 | 0.350 |
-| a2' = g a2 | 0.711 |
-| n2 | 4.223 |
-| k | 0.996 |
+| a2' = g a2 | 0.707 |
+| n2 | 4.497 |
+| k | 0.886 |
 | R | 20 kΩ |
-| n2 R | 84.5 kΩ (three 253.4 kΩ units) |
-| 2 k R | 40 kΩ between the inner nodes (rppd 1 µm by 155 µm) |
+| n2 R | 89.9 kΩ (three 269.7 kΩ units, rppd 1 µm by 1049.41 µm) |
+| 2 k R | 35.4 kΩ between the inner nodes (rppd 1 µm by 137.575 µm) |
 | C at code 3, 16 MS/s | 16 Cu = 3.13 pF |
 
-The quantizer sees `q = α (y - g k0 v)`. With α = 0.514 its thresholds of ±(2/3) of full
-scale at the filter output land at ±0.06 V differential.
+n2 is chosen with the capacitance on node `a` counted, as the next section explains, and k then
+follows from a1'. The quantizer sees `q = α (y - g k0 v)`. With α = 0.514 its thresholds of
+±(2/3) of full scale at the filter output land at ±0.06 V differential.
+
+`python3 -m model.network` derives every number of this section and the adder's unit lengths
+from the design delay (`design()` in `model/network.py`), and `tests/test_network.py` checks
+the rcnet, dac and adder netlists against it. Lengths are rounded to the 5 nm grid.
 
 ## Capacitance on the inner node
 
-The table above takes Cp = 0. The rppd model puts the capacitance of each resistor at its two
-ends, `90 aF/µm² × (l + 0.86 µm) w/2 + 25 aF/µm × (l + 0.86 µm + w)` per end, and node `a`
+The rppd model puts the capacitance of each resistor at its two ends,
+`90 aF/µm² × (l + 0.86 µm) w/2 + 25 aF/µm × (l + 0.86 µm + w)` per end, and node `a`
 carries one end of each of its three input units, of the three DAC units that are switched
 onto it and of the shunt. The rest is the junctions of the DAC and bank switches and the
 nodes of the bank and trim units that are switched off, which hang on node `a` through their
@@ -86,20 +93,23 @@ large capacitors. We take that share from `network_ac` at tt, as Cp less the res
 
 | Part on node `a` | 16 MS/s | 8 MS/s |
 |---|---|---|
-| 3 input units, 1 µm by 986 µm | 207 fF | 207 fF |
-| 3 DAC units, 1 µm by 986 µm | 207 fF | 207 fF |
-| Shunt, 1 µm by 155 µm | 11 fF | 11 fF |
+| 3 input units, 1 µm by 1049.41 µm | 221 fF | 221 fF |
+| 3 DAC units, 1 µm by 1049.41 µm | 221 fF | 221 fF |
+| Shunt, 1 µm by 137.575 µm | 10 fF | 10 fF |
 | Switches and unused units | 277 fF | 332 fF |
-| Cp | 0.70 pF | 0.76 pF |
-| Cp/C | 0.225 | 0.121 |
+| Cp | 0.73 pF | 0.78 pF |
+| Cp/C | 0.233 | 0.125 |
 
-Cp raises a2' to 0.763 (+7.4%) in the fast rate and to 0.739 (+3.9%) in the slow rate, where
-the slow bank doubles C, and leaves a1' alone. `python3 -m model.network` prints these
-figures from the netlists.
+Cp raises a2' and leaves a1' alone. Because the slow bank doubles C, it raises a2' less in
+the slow rate, so one n2 can't be right for both rates. We centre a2' between them with the
+mean Cp/C,
 
-This excess is not taken out yet. Legs of n2 = 4.474 (units of 268.3 kΩ, 1 µm by 1044 µm) with
-a shunt of 2kR = 35.7 kΩ (1 µm by 139 µm) would centre a2' between the rates, at 0.722 in the
-fast rate and 0.699 in the slow rate, with a1' kept at 0.350.
+    n2 = (3 + 0.179)/0.707 = 4.497,
+
+which gives a2' = 0.719 (+1.7%) at 16 MS/s and 0.695 (-1.7%) at 8 MS/s. The resistor ends grow
+with n2, so `model/network.py` repeats the sizing until n2 settles. The network for 0.53 Ts had
+n2 = 4.223 (986 µm units) with Cp left out, and `network_ac` read a2' 7.4% (fast) and 3.9%
+(slow) above its design value of 0.711.
 
 ## Measured coefficients
 
@@ -115,37 +125,40 @@ The deck also measures one resistor unit and one capacitor unit of the corner an
 coefficients with RC set back to Ts (`a1_prime_exact_rc`, `a2_prime_exact_rc`).
 
 The figures below are from `signoff sim signoff/zebdualrate.toml network_ac --corner CORNER
---at rate=0,1`.
+--at rate=0,1`, run at each of the four corners.
 
 | Corner | Code | RC/Ts | a1', 16 MS/s | a2', 16 MS/s | a1', 8 MS/s | a2', 8 MS/s |
 |---|---|---|---|---|---|---|
-| tt | 3 | 1.000 | 0.349 | 0.763 | 0.349 | 0.739 |
-| ss_hot | 0 | 1.003 | 0.347 | 0.764 | 0.347 | 0.738 |
-| ss_cold | 0 | 0.973 | 0.369 | 0.788 | 0.369 | 0.760 |
-| ff_cold | 7 | 1.004 | 0.347 | 0.756 | 0.347 | 0.734 |
+| tt | 3 | 1.000 | 0.350 | 0.719 | 0.350 | 0.695 |
+| ss_hot | 0 | 1.003 | 0.348 | 0.720 | 0.348 | 0.694 |
+| ss_cold | 0 | 0.973 | 0.370 | 0.742 | 0.370 | 0.716 |
+| ff_cold | 7 | 1.004 | 0.347 | 0.712 | 0.347 | 0.691 |
 
-With RC set back to Ts, a1' is 0.349 at every corner and a2' is 0.759 to 0.766 in the fast
-rate and 0.737 to 0.740 in the slow rate, so the network follows the derivation and the
-spread comes from the RC that the trim leaves. With the 32.2 kΩ shunt of the first cut the same bench reads
-a1' = 0.406 at tt.
+At tt the bench reads what the derivation predicts, to the third digit. With RC set back to Ts,
+a1' is 0.350 at every corner and a2' is 0.714 to 0.722 in the fast rate and 0.693 to 0.696 in
+the slow rate, so the spread comes from the RC that the trim leaves. With the 32.2 kΩ shunt of
+the first cut (on the 986 µm units) the same bench read a1' = 0.406 at tt.
 
 ## Limits of the network rows
 
 The budget for RC after trim is ±5% of Ts, over temperature too (the 3-bit step leaves up to
 +5.8% at 125 C near the short-RC end, which is open as `trim_step` in `signoff/pending`).
 The coefficients seen by the loop go with Ts/RC, so a1' moves as (Ts/RC)² and a2' as Ts/RC.
-At RC = Ts the built network gives a1' = 0.349 to 0.350 and, with its Cp, a2' = 0.737 to
-0.740 in the slow rate and 0.759 to 0.766 in the fast rate over the corners (the table
-above). The rows take the ±5% around these:
+At RC = Ts the built network gives a1' = 0.350 and, with its Cp, a2' = 0.693 to 0.696 in the
+slow rate and 0.714 to 0.722 in the fast rate over the corners (the table above). The Cp share
+puts the two rates 3.4% apart, and the rows take the ±5% of RC around that span:
 
 | Row | Figure | Minimum | Maximum |
 |---|---|---|---|
-| network_a1 | `network_ac.a1_prime` | 0.349/1.05² = 0.316 | 0.350/0.95² = 0.388 |
-| network_a2 | `network_ac.a2_prime` | 0.737/1.05 = 0.702 | 0.766/0.95 = 0.806 |
+| network_a1 | `network_ac.a1_prime` | 0.350/1.05² = 0.317 | 0.350/0.95² = 0.388 |
+| network_a2 | `network_ac.a2_prime` | 0.693/1.05 = 0.660 | 0.722/0.95 = 0.760 |
 
-Both rows are judged at every corner in both rates. A network that leaves out the DAC leg on
-node `a` fails the a1 row, and one whose Cp doubles reads a2' = 0.82 at RC = Ts in the fast
-rate, above the a2 row.
+Both rows are judged at every corner in both rates. The a2 row moved down with the design
+value, from 0.702 to 0.806 for the 0.53 Ts network, and is about as wide as it was. A shunt
+sized without the DAC leg on node `a` (29.6 kΩ at this n2) fails the a1 row: `network_ac` at tt
+on a copy of the network with that shunt reads a1' = 0.399 in both rates. By the derivation, a
+network whose Cp doubles gives a2' = 0.771 at RC = Ts in the fast rate, above the a2 row, and
+the 0.53 Ts network read 0.763 at tt, also above it.
 
 ## Time-constant trim
 

@@ -35,7 +35,7 @@ The bias block is a beta multiplier (K = 8, 6.8k rppd) with 20 uA in each branch
 
 ## Benches
 
-ota_ac and ota_stb instantiate `core`, so they run on the extracted core wherever the configuration gives its layout. Both take the rest of the loop from `benches/ota_load.inc`: the TRIM code computed from the corner's sheet values, three 253k units per summing node for the DAC legs, and the adder (19.5k from each output to its quantizer node) with its direct-path units held at one code and 60 fF of comparator load on each of its outputs. The DAC units return to a VREF/2 node in the bench, which is the average of the DAC levels, so the summing nodes sit at 0.25 V as they do in the running modulator. The adder takes its reference from a DC source of its own. The OTA is biased by the bias block, with RATE and RSL set from {rate}.
+ota_ac and ota_stb instantiate `core`, so they run on the extracted core wherever the configuration gives its layout. Both take the rest of the loop from `benches/ota_load.inc`: the TRIM code computed from the corner's sheet values, three 269.7k units per summing node for the DAC legs, and the adder (19.5k from each output to its quantizer node) with its direct-path units held at one code and 60 fF of comparator load on each of its outputs. The DAC units return to a VREF/2 node in the bench, which is the average of the DAC levels, so the summing nodes sit at 0.25 V as they do in the running modulator. The adder takes its reference from a DC source of its own. The OTA is biased by the bias block, with RATE and RSL set from {rate}.
 
 The loop is closed inside the core, so neither bench can break it. Both measure from the ports instead, with two AC runs: a differential test current into the summing nodes GP/GN, then one into the outputs YP/YN. With g = V(GP) - V(GN) and y = V(YP) - V(YN), the two runs give the 2 x 2 impedance matrix Z between g and y. Its inverse is the admittance matrix, to which the OTA adds its transconductance in the y-from-g entry only. Everything else in the core is passive and reciprocal in differential mode, so the OTA is the asymmetry of that matrix, and the symmetric rest is its load. Worked through, this gives
 
