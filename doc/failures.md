@@ -28,7 +28,8 @@ The whole-modulator runs, the tone runs and one comparator mismatch sample stopp
 "Timestep too small", always at the start of a rising clock edge or within a nanosecond of it.
 Three attempts in the first cut (2 pF of VREF decoupling, a clock pin load, latch start states)
 and many solver options only moved the stop. The cause is in how ngspice steps into some clock
-edges, and the fix is a step limit of 0.5 ns in every clocked transient bench.
+edges and in how it retries a failed step. The fix is a step limit of 0.5 ns in every clocked
+transient bench and a tighter truncation-error control in every configuration.
 
 **What happens.** A PULSE source sets a breakpoint at the start of each edge, and ngspice then
 limits the first step after it to 0.1 of the smaller of the step before and the time to the
@@ -57,26 +58,48 @@ step had converged after 44 iterations and was then rejected by the error contro
 "trouble with node" name in the message is just the first unknown in node order that failed,
 which is why it named vref, vinp, clk or clkd.
 
-**Fix.** Every clocked transient bench limits its step to 0.5 ns, so the first step into any
-edge is at most 50 ps, a quarter of the edge, about the size of the steps the error control
-takes inside normal edges. `tests/test_clock_steps.py` runs the case deck and checks that the
-first step into every edge stays at or under a quarter of the rise at 16 and 8 MS/s with that
-limit, that the 2 ns limit still crosses whole rising edges, and that each clocked bench keeps
-its limit at 0.5 ns or less. A 1 ns limit is not enough: two of four 96-cycle tone runs at tt
-stopped at 63.5 ns and 2.3134 µs, about 0.93 ns after the start of an edge, during the
-comparators' regeneration, where a failed Newton attempt is just as fatal. The limit makes
-runs slower, about 2 times for the DC benches.
+**Fix, first part.** Every clocked transient bench limits its step to 0.5 ns, so the first step
+into any edge is at most 50 ps, a quarter of the edge, about the size of the steps the error
+control takes inside normal edges. `tests/test_clock_steps.py` runs the case deck and checks
+that the first step into every edge stays at or under a quarter of the rise at 16 and 8 MS/s
+with that limit, that the 2 ns limit still crosses whole rising edges, and that each clocked
+bench keeps its limit at 0.5 ns or less.
+
+**A second way to stop, and the second part of the fix.** The step limit does not cover a
+Newton failure that starts inside the decision window, and since ngspice never recovers from a
+failed attempt, one such failure is enough. Three cases were seen:
+
+- Two of four 96-cycle tone runs at tt with a 1 ns limit stopped at 63.5 ns and 2.3134 µs,
+  about 0.93 ns after the start of an edge.
+- The tone run at ss_cold with the 0.5 ns limit and the benches' reltol of 1e-3 stopped at
+  1.5643 µs, 1.84 ns after the edge of cycle 25. The interposer showed the comparators'
+  decision resolved in steps of 30 to 150 ps, then one 254 ps step, during which the next
+  latch switched, ended after 101 iterations with iterates of 9.9 kV, and every retry started
+  from there with 316 unknowns not finite.
+- The revised comparator (comparator notes) with its weak tail evaluates slowly, so the error
+  control grows the step to 100 to 140 ps while the latch sits near its trip point. One
+  comparator on ideal sources with a 5 ns limit stopped for 3 of 41 input values, and one
+  cmp_offset sample of 30 (seed 13) stopped with the 0.5 ns limit.
+
+A tighter truncation-error control (trtol=1 instead of 7, in every configuration) keeps those
+steps about half as long. With it the single comparator ran all 41 input values even with the
+5 ns limit, and the seed-13 sample finished with the offset that maxord=1 and trtol=2 also gave
+(-2.18 mV). It costs about 1.5 times the run time of the comparator bench (57 s against 38 s
+for seed 12). KLU, in every configuration too, takes half the time of the default solver on
+the whole modulator with the extracted core (134 s against 252 s for 32 cycles at tt), which
+pays for it. The DC benches keep their reltol of 1e-3, since they measure cycle averages, and
+the tone benches use the configuration's 1e-4.
 
 **What did not help, and why.** Solver options that leave the steps alone (KLU or Sparse, gmin,
 itl4 up to 500, abstol) stopped at the same instant, because the failing step is unchanged.
-Options that change the step sequence (reltol, trtol, trap, maxord, the start-up operating
-point) only moved the stop to another affected edge. Tying the floating bottom plates of the
+With the 2 ns limit, options that change the step sequence (reltol, trtol, trap, maxord, the
+start-up operating point) only moved the stop to another affected edge. Tying the floating bottom plates of the
 switched-off trim and rate units to 0.6 V through 10 MΩ (a diagnosis only) also stopped, at
 4.25 µs and 6.5 µs (edges 68 and 104). The ngspice here is built with its predictor enabled
 (`version -f`), and the compiled models read node voltages from the previous iterate, so no
-model-side prediction helps either. The step limit is a workaround for ngspice's breakpoint
-handling, and it is a workaround only: a clock source whose edge breakpoints ngspice always
-keeps would be the real fix.
+model-side prediction helps either. The step limit and trtol are workarounds for two faults of the
+tool, and workarounds only: a PULSE source whose edge breakpoints ngspice always keeps, and a
+retry that starts from the last accepted solution, would be the real fixes.
 
 ## Shunt of the network left out the DAC leg
 
@@ -84,5 +107,6 @@ The first cut changed the plan's shunt of 2kR = 40 kΩ between the inner nodes t
 from a derivation of the network that left out the DAC leg on node a. For the input's transfer
 that leg is an AC ground, so it sits in parallel with the shunt, and the 32.2 kΩ shunt realised
 a1' = 0.406 instead of 0.350 (an AC bench of the built network at tt read 0.405). The plan was
-right: kR in parallel with the leg n2 R makes the n1 R that the coefficients need. The shunt is
-back at 40 kΩ, and the derivation and its netlist test now count the leg (`network.md`).
+right: kR in parallel with the leg n2 R makes the n1 R that the coefficients need. The
+derivation and its netlist test now count the leg and the capacitance on node a, and the
+network is sized from them (`network.md`).
