@@ -7,6 +7,7 @@ that covers it. Rows R1 to R8 come from the first review of the plan. Rows S1 an
 cases, S1 from a second reading of the plan and S2 found while deriving the network. Rows N1 to
 N4 come from a review of the netlists as first built. N1 showed that S2 was wrong, and S2 is
 kept with its correction. Row N5 builds the re-centred coefficients that N1 and N2 left open.
+Row T1 is the simulation fault that stopped the whole-modulator runs.
 
 .. list-table::
    :header-rows: 1
@@ -146,3 +147,18 @@ kept with its correction. Row N5 builds the re-centred coefficients that N1 and 
        ``ota_stb`` on the extracted core at every corner in both rates. ``signoff run
        signoff/zebdualrate_core.toml`` (SIGNOFF PASS). The short loop-delay runs of the loop
        notes at every corner in both rates.
+   * - T1
+     - A -6 dBFS tone stopped ngspice with "Timestep too small" at tt within 0.2 to 8.4 µs
+       under every solver setting tried, and the ff_cold DC run and one comparator sample
+       stopped the same way. The DC benches passed only because their trajectories missed
+       the cases below.
+     - serious
+     - Two faults of ngspice, with kit models compiled without limiting. At some rising edges
+       ngspice loses the end-of-rise breakpoint and takes 0.1 of the step limit at once,
+       200 ps with 2 ns, the whole edge. A long step during a latch decision can fail too.
+       After either failure every retry starts from the diverged iterate, so the run stops.
+       Clocked benches limit their step to 0.5 ns, and every configuration sets trtol=1
+       (design failure notes).
+     - ``tests/test_clock_steps.py`` on the kit-free case deck ``tests/cases/clock_edge_steps.sp``
+       and the step limits of the clocked benches. ``dc_fast`` at every corner,
+       ``comparator_offset`` over 30 samples, and the tone runs of the README.
