@@ -43,18 +43,22 @@ listed for the record. `quantizer_thresholds` is the project's own row. Rate 1 i
 | cmp_thresholds | threshold_low_mv | -58.67 | -58.39 | -54.51 | -62.12 | | |
 | cmp_thresholds | threshold_high_mv | 58.99 | 58.51 | 54.98 | 62.04 | | |
 | cmp_thresholds | threshold_error_max_mv | 1.33 | 1.62 | 5.49 | 2.12 | at most 6 | pass |
-| cmp_offset | offset_mv, no mismatch | run stops | -0.18 | 0.02 | -0.18 | | miss at ss_cold |
-| cmp_offset | decision_ns | run stops | 1.40 | 2.31 | 1.09 | | |
+| cmp_offset | offset_mv, no mismatch | 0.02 (b) | -0.18 | 0.02 | -0.18 | | |
+| cmp_offset | decision_ns | 2.35 (b) | 1.40 | 2.31 | 1.09 | | |
 | dac_match | switch_drop_pct | 0.17 | 0.13 | 0.21 | 0.08 | | |
 | clocking_tb | errors, of 216 checks | 0 | 0 | 0 | 0 | 0 | pass |
 
 The quantizer is the block closest to its limit here. With short-RC passives and slow
 transistors (ss_bcs_cold) the outer thresholds close in to about ±55 mV, which leaves 0.5 mV
 to the 6 mV row. We read this as the taps, which are mostly MIM, being at their lowest
-capacitance there, so they are kicked further than QP and QN and the thresholds move in. `cmp_offset` stopped at ss_cold with "timestep too small" at 584 ns (node `xckd.net1`),
-1.9 ns after the start of a rising edge while the latch regenerates, which is the open stop
-in the comparator notes. An earlier run of the same bench at ss_cold, with a 5 ns step limit
-and 65 fF taps, finished with a decision time of 2.33 ns.
+capacitance there, so they are kicked further than QP and QN and the thresholds move in. `cmp_offset` stopped at ss_cold in that run with "timestep too small" at 584 ns, 1.9 ns
+after the start of a rising edge while the latch regenerated. That is the second way to stop
+in the design failure notes, and the run predates trtol=1 in the configurations. The figures
+marked (b) are from `signoff sim benches/crossings.toml cmp_offset cmp_thresholds --corner
+ss_cold,ss_bcs_cold --samples 0` on commit 4d63145, with trtol=1 and the re-centred adder:
+the bench finishes at ss_cold, and the thresholds read 1.33 mV (ss_cold) and 5.49 mV
+(ss_bcs_cold) against 6, as before. The other figures of the table were not rerun after the
+adder and the coefficients were re-centred (review row N5).
 
 ## Supply ramps
 
