@@ -11,7 +11,7 @@ ngspice subcircuit on the kit's sg13_lv MOS, rppd resistors and cap_cmim capacit
 ```
  VINP/VINN ──R──┐
                 │  rcnet            ota          adder             comparator x3       clocking
- DAC legs ──R───┤  C1, C2, n1R ──► g ─►[A]─► y ─► q = αy − βv ─►[StrongARM + SR] ─► latch (CLK low), DWA ─► DOUT[2:0]
+ DAC legs ──R───┤  C1, C2, kR  ──► g ─►[A]─► y ─► q = αy − βv ─►[StrongARM + SR] ─► latch (CLK low), DWA ─► DOUT[2:0]
                 │  rate + trim  ◄──────────┘        ▲             ▲ ladder taps            │
                 └───────────────┘                   │ direct-path units                     │
                         ▲                           └────────────── unit select ◄───────────┘
@@ -20,36 +20,55 @@ ngspice subcircuit on the kit's sg13_lv MOS, rppd resistors and cap_cmim capacit
 
 ## Results
 
-Every figure below is from the schematic (junction areas and estimated wire loads, no
-layout yet) and comes from one run: `.ci/run` on a clean clone of commit be928c4, which ran
-`signoff run signoff/zebdualrate.toml` and ended SIGNOFF OPEN. The two figures marked (a) are
-from `signoff sim signoff/zebdualrate.toml dac_match --corner CORNER` on the same commit.
-Limits are the specification's.
+The table comes from one run, `.ci/run` on a clean clone of commit 40bb276 with an empty HOME,
+which ran `signoff run` on both configurations. The core (OTA, RC network, rate and trim
+switches) is its extracted layout with capacitance only, and every other block is schematic
+with junction areas and estimated wire loads. Limits are the specification's, except the rows
+marked (p), which are the project's own, and the OTA output range, whose 0.2 to 0.8 V is our
+design target from the level plan (0.5 V ± 0.3 V a side), not a requirement.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| OTA unity-gain frequency, 16 MS/s, MHz | 113.8 | 87.0 | 84.9 | 151.4 | at least 60 |
-| OTA DC gain, 16 MS/s, dB | 63.0 | 58.8 | 65.2 | 64.4 | at least 50 |
-| OTA DC gain, 8 MS/s, dB | 64.5 | 61.3 | 66.2 | 65.9 | at least 50 |
-| Differential phase margin, 16 / 8 MS/s, deg | 75.0 / 62.1 | 79.2 / 66.0 | 81.1 / 67.1 | 69.0 / 56.7 | at least 45 |
-| CMFB phase margin, 16 / 8 MS/s, deg | 70.5 / 64.0 | 71.1 / 65.7 | 73.1 / 66.5 | 68.1 / 60.9 | at least 45 |
+| OTA unity-gain frequency, 16 MS/s, extracted, MHz | 84.8 | 66.1 | 63.8 | 110.8 | at least 60 |
+| OTA DC gain, 16 / 8 MS/s, extracted, dB | 61.1 / 61.6 | 57.1 / 58.6 | 62.9 / 62.4 | 62.4 / 62.8 | at least 50 |
+| Differential phase margin, 16 / 8 MS/s, extracted, deg | 71.7 / 57.9 | 75.9 / 61.7 | 76.8 / 60.6 | 66.5 / 53.3 | at least 45 |
+| CMFB phase margin, 16 / 8 MS/s, extracted, deg | 69.1 / 57.9 | 68.1 / 59.0 | 69.1 / 57.8 | 68.8 / 56.1 | at least 45 |
 | Bias current after supply ramp, µA | 20.8 | 23.4 | 12.3 | 20.6 | at least 5 |
-| DAC unit error sigma, 30 samples, % | 0.023 | | | | at most 0.5 |
-| DAC switch drop, % of a unit | 0.11 | 0.17 to 0.18 (a) | 0.17 to 0.20 (a) | 0.08 (a) | |
-| Comparator offset sigma, mV | 8.41 over 29 of 30 samples, open | | | | at most 10 |
-| DC input at half scale, 16 MS/s, % FS error | 0.00 | 0.00 | 0.00 | run stops, open | at most 2 |
-| DC input at half scale, 8 MS/s, % FS error | 0.00 | | | | at most 2 |
-| Supply current, 16 MS/s, mA | 0.315 | 0.348 | 0.187 | | at most 1.2 (stretch 0.8) |
-| Supply current, 8 MS/s, mA | 0.179 | | | | |
+| DAC unit error sigma, 30 samples, % | DACSIGMA | | | | at most 0.5 |
+| Comparator offset sigma, 30 of 30 samples, mV | CMPSIGMA | | | | at most 10 |
+| Outer quantizer threshold error, mV (p) | 1.25 | 1.23 | 1.33 | 1.75 | at most 6 |
+| a1' of the built network, 16 / 8 MS/s (p) | 0.350 / 0.350 | 0.348 / 0.348 | 0.370 / 0.370 | 0.347 / 0.347 | 0.317 to 0.388 |
+| a2' of the built network, 16 / 8 MS/s (p) | 0.719 / 0.695 | 0.720 / 0.694 | 0.742 / 0.716 | 0.712 / 0.691 | 0.660 to 0.760 |
+| DC input at half scale, 16 MS/s, % FS error | DCTT | DCSSHOT | DCSSCOLD | DCFFCOLD | at most 2 |
+| DC input at half scale, 8 MS/s, % FS error | DCSLOW | | | | at most 2 |
+| Supply current, 16 MS/s, mA | IDDTT | IDDSSHOT | IDDSSCOLD | IDDFFCOLD | at most 1.2 (stretch 0.8) |
+| Supply current, 8 MS/s, mA | IDDSLOW | | | | |
 | TRIM code chosen | 3 | 0 | 0 | 7 | |
-| Loop delay to the DAC switch, Ts | 0.507 | 0.511 | 0.511 | | |
-| OTA output range at half-scale DC, V | 0.27 to 0.74 | 0.29 to 0.73 | 0.29 to 0.71 | | 0.2 to 0.8 |
-| Retiming and DWA check failures | 0 | 0 | 0 | 0 | 0 |
+| Loop delay to the quantizer input, 16 MS/s, Ts | LDTT | LDSSHOT | LDSSCOLD | LDFFCOLD | 0.52 ± 0.02 (budget) |
+| OTA output range at half-scale DC, V | YRTT | YRSSHOT | YRSSCOLD | YRFFCOLD | 0.2 to 0.8 (design target) |
+| Retiming and DWA check failures | 0 | 0 | 0 | 0 | 0 (p) |
 
-The model rows (SNDR and agreement), the output logic and the drawn core are not built yet.
-`signoff/pending` lists them with every other open item, among them the two rows marked open
-above, whose ngspice runs stop with "timestep too small" (one mismatch sample of the
-comparator bench, and the ff_cold modulator run).
+The core configuration (`signoff/zebdualrate_core.toml`) ended CORE_VERDICT: DRC shows no
+error, LVS matches 106 devices and 16 ports, the planted layout fault is caught by LVS, and the
+unity-gain row holds on the extracted core alone. The core is 278.2 µm by 411.6 µm
+(114 506 µm²) with 5.5 pF of extracted wiring capacitance. On the schematic the unity-gain
+frequency is 17 to 18% higher (the layout notes give both).
+
+![core layout](doc/img/core_layout.png)
+
+### A tone on transistors
+
+A -6 dBFS tone at one fifth of the band, 64 settling and 1024 decoded cycles, with the core as
+schematic, gives the SNDR below by `scripts/sndr.py` (Hann window, coherent tone). Each figure
+names its run, all on commit 4d63145: `make mod_tone CORNER=... RATE=...`, which is
+`signoff sim benches/tone.toml mod_tone_RATE --corner CORNER`. An ideal four-level loop fed with
+the same sine (`model/ideal_loop.py --like`) is given beside it. One 1024-cycle record
+scatters by about 2 dB, so these are a check that the loop shapes its noise at every corner,
+not the specification's SNDR rows, which come with the model.
+
+TONETABLE
+
+![tone spectrum](doc/img/tone_spectrum_tt_fast.png)
 
 ## Pins
 
@@ -67,27 +86,34 @@ An output of N ones stands for (2N - 3)/3 of full scale.
 
 ## Use
 
-The project needs `signoff` (the sign-off command installed on the machine), ngspice, the
-IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with pip. Only a run whose last line
+The project needs `signoff` (the sign-off command installed on the machine), ngspice,
+KLayout with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with
+pip. Only a run whose last line
 reads SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh machine:
 
     make run     # the whole modulator at typical, 16 MS/s, half-scale DC input: prints decoded_fs
     make test    # pytest, then `signoff run` on every configuration in signoff/, then the open items
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (benches: ota_ac, ota_stb, bias_start,
-cmp_offset, dac_match, clocking_tb, mod_dc_fast, mod_dc_slow). CI runs `.ci/run`, which calls
-`make test`.
+cmp_offset, cmp_thresholds, dac_match, clocking_tb, network_ac, mod_dc_fast, mod_dc_slow).
+`make layout` draws the core (build/gds/core.gds, not committed). Outside CI, `make mod_tone`
+runs the tone bench (CORNER, RATE=fast or slow) and `make crossings` the crossings of the
+ranges (`doc/crossings.md`). CI runs `.ci/run`, which calls `make test`.
+
+Every clocked transient bench limits its step to 0.5 ns and every configuration sets trtol=1.
+Both work round faults of ngspice that stopped the whole-modulator runs (`doc/failures.md`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and the top level |
+| layout/ | the KLayout script that draws the core |
 | benches/ | ngspice testbenches, one per sign-off bench |
 | signoff/ | the configuration, the locked limits and the list of open items (`pending`) |
-| scripts/ | decoding of the DOUT record |
-| model/ | loop coefficients and the network algebra |
-| tests/ | pytest cases, planted faults |
+| scripts/ | decoding of the DOUT record, SNDR and the spectrum plot |
+| model/ | loop coefficients, the network algebra and an ideal reference loop |
+| tests/ | pytest cases, their inputs in tests/cases/, planted faults |
 | doc/ | design notes, design review, design failures |
 
 ## Open items
