@@ -84,8 +84,11 @@ failed attempt, one such failure is enough. Three cases were seen:
 A tighter truncation-error control (trtol=1 instead of 7, in every configuration) keeps those
 steps about half as long. With it the single comparator ran all 41 input values even with the
 5 ns limit, and the seed-13 sample finished with the offset that maxord=1 and trtol=2 also gave
-(-2.18 mV). It costs about 1.5 times the run time of the comparator bench (57 s against 38 s
-for seed 12). KLU, in every configuration too, takes half the time of the default solver on
+(-2.18 mV). The whole modulator shows it too: a 33-cycle mod_dc_fast at tt on commit 40bb276
+(extracted core, revised comparator, KLU) stopped at 63.5 ns with the default trtol of 7,
+1 ns after the first rising edge, and ran to the end with trtol=2 (205 s) and trtol=1 (242 s).
+It costs about 1.5 times the run time of the comparator bench (57 s against 38 s for
+seed 12). KLU, in every configuration too, takes half the time of the default solver on
 the whole modulator with the extracted core (134 s against 252 s for 32 cycles at tt), which
 pays for it. The DC benches keep their reltol of 1e-3, since they measure cycle averages, and
 the tone benches use the configuration's 1e-4.
