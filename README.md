@@ -21,7 +21,10 @@ ngspice subcircuit on the kit's sg13_lv MOS, rppd resistors and cap_cmim capacit
 ## Results
 
 The table comes from one run, `.ci/run` on a clean clone of commit 40bb276 with an empty HOME,
-which ran `signoff run` on both configurations. The core (OTA, RC network, rate and trim
+which ran `signoff run` on both configurations: SIGNOFF OPEN for `signoff/zebdualrate.toml`
+(every built row met, the open ones are the model and logic rows of `signoff/pending`) and
+SIGNOFF PASS for `signoff/zebdualrate_core.toml`. The run took 59 minutes on 8 cores while
+seven tone runs shared the machine, and 224 CPU-minutes in all. The core (OTA, RC network, rate and trim
 switches) is its extracted layout with capacitance only, and every other block is schematic
 with junction areas and estimated wire loads. Limits are the specification's, except the rows
 marked (p), which are the project's own, and the OTA output range, whose 0.2 to 0.8 V is our
@@ -34,21 +37,21 @@ design target from the level plan (0.5 V ± 0.3 V a side), not a requirement.
 | Differential phase margin, 16 / 8 MS/s, extracted, deg | 71.7 / 57.9 | 75.9 / 61.7 | 76.8 / 60.6 | 66.5 / 53.3 | at least 45 |
 | CMFB phase margin, 16 / 8 MS/s, extracted, deg | 69.1 / 57.9 | 68.1 / 59.0 | 69.1 / 57.8 | 68.8 / 56.1 | at least 45 |
 | Bias current after supply ramp, µA | 20.8 | 23.4 | 12.3 | 20.6 | at least 5 |
-| DAC unit error sigma, 30 samples, % | DACSIGMA | | | | at most 0.5 |
-| Comparator offset sigma, 30 of 30 samples, mV | CMPSIGMA | | | | at most 10 |
+| DAC unit error sigma, 30 samples, % | 0.022 | | | | at most 0.5 |
+| Comparator offset sigma, 30 of 30 samples, mV | 3.19 | | | | at most 10 |
 | Outer quantizer threshold error, mV (p) | 1.25 | 1.23 | 1.33 | 1.75 | at most 6 |
 | a1' of the built network, 16 / 8 MS/s (p) | 0.350 / 0.350 | 0.348 / 0.348 | 0.370 / 0.370 | 0.347 / 0.347 | 0.317 to 0.388 |
 | a2' of the built network, 16 / 8 MS/s (p) | 0.719 / 0.695 | 0.720 / 0.694 | 0.742 / 0.716 | 0.712 / 0.691 | 0.660 to 0.760 |
-| DC input at half scale, 16 MS/s, % FS error | DCTT | DCSSHOT | DCSSCOLD | DCFFCOLD | at most 2 |
-| DC input at half scale, 8 MS/s, % FS error | DCSLOW | | | | at most 2 |
-| Supply current, 16 MS/s, mA | IDDTT | IDDSSHOT | IDDSSCOLD | IDDFFCOLD | at most 1.2 (stretch 0.8) |
-| Supply current, 8 MS/s, mA | IDDSLOW | | | | |
+| DC input at half scale, 16 MS/s, % FS error | 0.26 | 0.26 | 0.00 | 0.26 | at most 2 |
+| DC input at half scale, 8 MS/s, % FS error | 0.26 | | | | at most 2 |
+| Supply current, 16 MS/s, mA | 0.317 | 0.350 | 0.189 | 0.319 | at most 1.2 (stretch 0.8) |
+| Supply current, 8 MS/s, mA | 0.180 | | | | |
 | TRIM code chosen | 3 | 0 | 0 | 7 | |
-| Loop delay to the quantizer input, 16 MS/s, Ts | LDTT | LDSSHOT | LDSSCOLD | LDFFCOLD | 0.52 ± 0.02 (budget) |
-| OTA output range at half-scale DC, V | YRTT | YRSSHOT | YRSSCOLD | YRFFCOLD | 0.2 to 0.8 (design target) |
+| Loop delay to the quantizer input, 16 MS/s, Ts | 0.520 | 0.525 | 0.524 | 0.516 | 0.52 ± 0.02 (budget) |
+| OTA output range at half-scale DC, V | 0.33 to 0.71 | 0.34 to 0.71 | 0.33 to 0.71 | 0.32 to 0.72 | 0.2 to 0.8 (design target) |
 | Retiming and DWA check failures | 0 | 0 | 0 | 0 | 0 (p) |
 
-The core configuration (`signoff/zebdualrate_core.toml`) ended CORE_VERDICT: DRC shows no
+The core configuration (`signoff/zebdualrate_core.toml`) ended SIGNOFF PASS: DRC shows no
 error, LVS matches 106 devices and 16 ports, the planted layout fault is caught by LVS, and the
 unity-gain row holds on the extracted core alone. The core is 278.2 µm by 411.6 µm
 (114 506 µm²) with 5.5 pF of extracted wiring capacitance. On the schematic the unity-gain
@@ -119,4 +122,6 @@ Both work round faults of ngspice that stopped the whole-modulator runs (`doc/fa
 ## Open items
 
 `signoff/pending` lists every row and part that is not met or not built yet, with its reason.
-`make test` prints it at the end.
+`make test` prints it at the end. Besides the model, the logic and the datasheet, which come
+next, it holds the CI time: the DC runs on the extracted core are long, so CI takes about an
+hour on 8 cores and would not finish within two hours on 2.

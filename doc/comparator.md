@@ -106,7 +106,7 @@ taps) and the 20 kΩ adder, the bench gave -84.64, -0.04 and +84.56 mV at tt, an
 +8.02 mV), a decision time of 1.37 ns on average and 1.41 ns at most, and 2.04 µA. Sample 13
 stopped with "timestep too small" at 1.021 µs (node `vref`), 1.2 ns after the start of a
 rising edge. With trtol=1 in the configurations (below), the `.ci/run` of commit 40bb276 ran
-all 30 samples to the end: CMPRESULT
+all 30 samples to the end, and signoff gave an offset sigma of 3.19 mV.
 
 ## Timestep too small
 
