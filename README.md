@@ -63,7 +63,7 @@ frequency is 17 to 18% higher (the layout notes give both).
 
 A -6 dBFS tone at one fifth of the band, 64 settling and 1024 decoded cycles, with the core as
 schematic, gives the SNDR below by `scripts/sndr.py` (Hann window, coherent tone). Each figure
-names its run, all on commit 4d63145: `make mod_tone CORNER=... RATE=...`, which is
+names its run, all on commit 3e59386: `make mod_tone CORNER=... RATE=...`, which is
 `signoff sim benches/tone.toml mod_tone_RATE --corner CORNER`. An ideal four-level loop fed with
 the same sine (`model/ideal_loop.py --like`) is given beside it. One 1024-cycle record
 scatters by about 2 dB, so these are a check that the loop shapes its noise at every corner,
