@@ -91,10 +91,10 @@ An output of N ones stands for (2N - 3)/3 of full scale.
 
 The project needs `signoff` (the sign-off command installed on the machine), ngspice,
 KLayout with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with
-pip. Only a run whose last line
-reads SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh machine:
+pip. Only a run whose last line reads SIGNOFF PASS is signed off. Two commands do all the
+set-up on a fresh machine:
 
-    make run     # the whole modulator at typical, 16 MS/s, half-scale DC input: prints decoded_fs
+    make run     # the whole modulator at typical, 16 MS/s, half-scale DC input (about 35 minutes)
     make test    # pytest, then `signoff run` on every configuration in signoff/, then the open items
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (benches: ota_ac, ota_stb, bias_start,
