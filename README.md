@@ -61,15 +61,32 @@ frequency is 17 to 18% higher (the layout notes give both).
 
 ### A tone on transistors
 
-A -6 dBFS tone at one fifth of the band, 64 settling and 1024 decoded cycles, with the core as
-schematic, gives the SNDR below by `scripts/sndr.py` (Hann window, coherent tone). Each figure
-names its run, all on commit 3e59386: `make mod_tone CORNER=... RATE=...`, which is
-`signoff sim benches/tone.toml mod_tone_RATE --corner CORNER`. An ideal four-level loop fed with
-the same sine (`model/ideal_loop.py --like`) is given beside it. One 1024-cycle record
-scatters by about 2 dB, so these are a check that the loop shapes its noise at every corner,
-not the specification's SNDR rows, which come with the model.
+The tone bench runs a -6 dBFS tone at one fifth of the band, 64 settling and 1024 decoded
+cycles, with the core as schematic, and `scripts/sndr.py` gives its SNDR (Hann window, coherent
+tone): `make mod_tone CORNER=... RATE=...`, which is `signoff sim benches/tone.toml
+mod_tone_RATE --corner CORNER`. An ideal four-level loop fed with the same sine
+(`model/ideal_loop.py --like`) is the reference. One 1024-cycle record scatters by about 2 dB,
+so these runs check that the loop shapes its noise, and are not the specification's SNDR rows,
+which come with the model.
 
-TONETABLE
+The runs on commit 3e59386, with trtol=1, the revised comparator and the coefficients for
+0.52 Ts, were started at tt, ss_hot, ss_cold and ff_cold at 16 MS/s, at tt at 8 MS/s, and at
+tt with the tone at bins 5 and 9. None had finished after 85 CPU-minutes each, when this
+README was written, so they are open in `signoff/pending` (`tone_runs`) and have no figure
+here.
+
+An earlier set on commit a8dd90e, with the first-cut comparator, the coefficients for 0.53 Ts,
+the benches' reltol of 1e-3 and the default trtol, finished at 16 MS/s at tt, ss_hot and
+ff_cold:
+
+| Corner | SNDR, dB | Ideal loop, dB | Supply current, mA | OTA output range, V |
+|---|---|---|---|---|
+| tt | 48.4 | 51.1 | 0.315 | 0.29 to 0.71 |
+| ss_hot | 50.4 | 51.1 | 0.349 | 0.28 to 0.73 |
+| ff_cold | 48.9 | 51.1 | 0.318 | 0.29 to 0.71 |
+
+Its ss_cold run stopped at 1.564 µs, which is how the second way to stop in the design failure
+notes was found. The spectrum below is the tt run of that set.
 
 ![tone spectrum](doc/img/tone_spectrum_tt_fast.png)
 
