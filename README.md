@@ -71,9 +71,10 @@ which come with the model.
 
 The runs on commit 3e59386, with trtol=1, the revised comparator and the coefficients for
 0.52 Ts, were started at tt, ss_hot, ss_cold and ff_cold at 16 MS/s, at tt at 8 MS/s, and at
-tt with the tone at bins 5 and 9. None had finished after 85 CPU-minutes each, when this
-README was written, so they are open in `signoff/pending` (`tone_runs`) and have no figure
-here.
+tt with the tone at bins 5 and 9. The six 16 MS/s runs reached signoff's 120-minute time-out
+after about 86 CPU-minutes each on a machine shared with the CI run, without a stop, and the
+8 MS/s run had not finished when this README was written. They are open in `signoff/pending`
+(`tone_runs`) and have no figure here. The tone benches now allow 240 and 360 minutes.
 
 An earlier set on commit a8dd90e, with the first-cut comparator, the coefficients for 0.53 Ts,
 the benches' reltol of 1e-3 and the default trtol, finished at 16 MS/s at tt, ss_hot and
