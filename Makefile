@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 BENCHES := ota_ac ota_stb bias_start cmp_offset cmp_thresholds dac_match clocking_tb network_ac mod_dc_fast mod_dc_slow
 
-.PHONY: all setup run test pytest layout signoff pending mod_tone crossings $(BENCHES) clean
+.PHONY: all setup run test pytest layout signoff pending mod_tone crossings logic flow $(BENCHES) clean
 
 all: run
 
@@ -29,6 +29,13 @@ CROSSINGS := ss_cold,ff_hot_low,ss_bcs_cold,ff_wcs_hot
 crossings: layout
 	signoff sim -j 2 benches/crossings.toml bias_ramp --corner tt,ss_hot,ss_cold,ff_cold,$(CROSSINGS)
 	signoff sim -j 2 benches/crossings.toml ota_ac ota_stb bias_start cmp_offset cmp_thresholds dac_match clocking_tb --corner $(CROSSINGS) --samples 0
+
+# output logic: Icarus testbench, then the stock OpenROAD flow
+logic:
+	logic/tb/run.sh
+
+flow:
+	flow/run_flow.sh
 
 pytest: setup
 	$(PYTHON) -m pytest -q

@@ -1,12 +1,9 @@
 zebdualrate at 8 MS/s: -6 dBFS tone at one fifth of the band, 64 settling and 1024 decoded cycles
 .include ../circuits/zebdualrate.spice
 .param vref=0.5
-.param period=125n settle=64 cycles=1024 amp=0.5 tone_cycles=7
+.param period=125n settle=64 cycles=1024 input_fs=0.5 tone_cycles=7 phase=0
 .param rateon=0
 
-* TRIM from the wafer's rppd sheet resistance and MIM density, as in production
-.param rfac={rsh_rppd/260} cfac={cap_carea/1.5e-15}
-.param code={max(0, min(7, floor(16/(rfac*cfac) - 13 + 0.5)))}
-.param bit0={code - 2*floor(code/2)} bit1={floor(code/2) - 2*floor(code/4)} bit2={floor(code/4)}
+.include trim.inc
 
 .include mod_tone.inc

@@ -2,10 +2,7 @@ network_ac: loop-filter coefficients a1' and a2' of the built network, from its 
 * rcnet is no sign-off cell of its own (it is drawn inside core), so the deck brings it.
 .include ../circuits/rcnet.spice
 
-* trim code from the corner's sheet values
-.param rfac={rsh_rppd/260} cfac={cap_carea/1.5e-15}
-.param code={max(0, min(7, floor(16/(rfac*cfac) - 13 + 0.5)))}
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
+.include trim.inc
 
 * 1 MHz at 16 MS/s and 0.5 MHz at 8 MS/s, so w Ts = 0.393 in both rates
 .param period={62.5n*(2 - rate)}
@@ -16,11 +13,11 @@ VREFS vrefs 0 {vref}
 RREF vrefs vref 10
 VRSL rsls 0 {vdd*(1-rate)}
 RRSL rsls rsl 100
-VT0 t0s 0 {vdd*b0}
+VT0 t0s 0 {vdd*bit0}
 RT0 t0s t0 100
-VT1 t1s 0 {vdd*b1}
+VT1 t1s 0 {vdd*bit1}
 RT1 t1s t1 100
-VT2 t2s 0 {vdd*b2}
+VT2 t2s 0 {vdd*bit2}
 RT2 t2s t2 100
 VCODE codev 0 {code}
 VPER per 0 {period}

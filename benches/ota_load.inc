@@ -2,10 +2,7 @@
 .include ../circuits/bias.spice
 .include ../circuits/adder.spice
 
-* trim code from the corner's sheet values
-.param rfac={rsh_rppd/260} cfac={cap_carea/1.5e-15}
-.param code={max(0, min(7, floor(16/(rfac*cfac) - 13 + 0.5)))}
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
+.include trim.inc
 
 * supplies and reference
 VDD vdd 0 {vdd}
@@ -18,11 +15,11 @@ VRATE rates 0 {vdd*rate}
 RRATE rates rate 100
 VRSL rsls 0 {vdd*(1-rate)}
 RRSL rsls rsl 100
-VT0 t0s 0 {vdd*b0}
+VT0 t0s 0 {vdd*bit0}
 RT0 t0s t0 100
-VT1 t1s 0 {vdd*b1}
+VT1 t1s 0 {vdd*bit1}
 RT1 t1s t1 100
-VT2 t2s 0 {vdd*b2}
+VT2 t2s 0 {vdd*bit2}
 RT2 t2s t2 100
 VCODE codev 0 {code}
 

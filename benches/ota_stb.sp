@@ -3,26 +3,11 @@ ota_stb: differential and common-mode loop gains of the OTA in the core
 .include ota_load.inc
 XCORE vdda 0 vref vinp vinn gp gn ap an yp yn ib rsl t0 t1 t2 core
 
-.control
-save gp gn yp yn xcore.xota.cms xcore.xota.half xcore.xota.ctail
-op
+.include ota_zmatrix.inc
 
-* Differential loop from two current injections (into G, then into Y), as
-* in ota_ac. The return ratio of the OTA's transconductance is gm times the
+* The differential return ratio of the OTA's transconductance is gm times the
 * transimpedance from Y to G of the passive rest.
-alter igp ac = 0.5
-alter ign ac = -0.5
-ac dec 40 1k 10g
-let zgg = v(gp) - v(gn)
-let zyg = v(yp) - v(yn)
-
-alter igp ac = 0
-alter ign ac = 0
-alter iyp ac = 0.5
-alter iyn ac = -0.5
-ac dec 40 1k 10g
-let zgy = v(gp) - v(gn)
-let zyy = v(yp) - v(yn)
+.control
 let t = (zgy - ac1.zyg)*zgy/(ac1.zgg*zyy - zgy*zgy)
 let tdb = db(t)
 let pm = 180/pi*ph(t) + 180

@@ -19,7 +19,7 @@ RISE = 0.2e-9
 EDGES = 300
 
 # transient decks that drive a clock edge into the comparators or the retiming logic
-CLOCKED = ["benches/mod_dc.inc", "benches/mod_tone.inc", "benches/clocking_tb.sp",
+CLOCKED = ["benches/modulator.inc", "benches/clocking_tb.sp",
            "benches/cmp_offset.sp", "benches/cmp_thresholds.sp"]
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
