@@ -32,7 +32,7 @@ crossings: layout
 
 # output logic: Icarus testbench, then the stock OpenROAD flow
 logic:
-	logic/tb/run.sh
+	logic/tb/bench.sh
 
 flow:
 	flow/run_flow.sh

@@ -108,8 +108,8 @@ An output of N ones stands for (2N - 3)/3 of full scale.
 ## Use
 
 The project needs `signoff` (the sign-off command installed on the machine), ngspice,
-KLayout with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with
-pip. Only a run whose last line reads SIGNOFF PASS is signed off. Two commands do all the
+KLayout with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and Python 3 with pip. Only a run whose last line reads SIGNOFF PASS is signed off. Two commands do all the
 set-up on a fresh machine:
 
     make run     # the whole modulator at typical, 16 MS/s, half-scale DC input (about 35 minutes)
@@ -117,7 +117,9 @@ set-up on a fresh machine:
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (benches: ota_ac, ota_stb, bias_start,
 cmp_offset, cmp_thresholds, dac_match, clocking_tb, network_ac, mod_dc_fast, mod_dc_slow).
-`make layout` draws the core (build/gds/core.gds, not committed). Outside CI, `make mod_tone`
+`make layout` draws the core (build/gds/core.gds, not committed). `make logic` runs the output
+logic's testbench in Icarus and `make flow` takes the logic through the stock OpenROAD flow
+(`doc/logic.md`). Outside CI, `make mod_tone`
 runs the tone bench (CORNER, RATE=fast or slow) and `make crossings` the crossings of the
 ranges (`doc/crossings.md`). CI runs `.ci/run`, which calls `make test`.
 
@@ -130,6 +132,8 @@ Both work round faults of ngspice that stopped the whole-modulator runs (`doc/fa
 |---|---|
 | circuits/ | one subcircuit a block, and the top level |
 | layout/ | the KLayout script that draws the core |
+| logic/ | the output logic after DOUT in SystemVerilog, and its testbench in logic/tb/ |
+| flow/ | the script and settings that take the output logic through OpenROAD |
 | benches/ | ngspice testbenches, one per sign-off bench |
 | signoff/ | the configuration, the locked limits and the list of open items (`pending`) |
 | scripts/ | decoding of the DOUT record, SNDR and the spectrum plot |

@@ -98,14 +98,17 @@ not reach its end. Plusargs are passed on to vvp (`+cycles=N`, default 5000, and
 A second DOUT source with the same ports (`input logic clk`, `output logic [2:0] dout`) can
 run beside the stimulus. With `--source MODULE FILE...` the script runs a second pass with
 that module in place of `dout_stimulus`, and `--include DIR` adds a folder for its includes.
-The loop model would run as
+Failures and unknown outputs add up over the passes. Every branch must be taken in at least
+one pass, and one taken in neither counts as a failure, because a flash quantizer with
+monotonic thresholds makes no bubbles and the model alone would leave the bubble path
+unchecked.
 
-    logic/tb/run.sh --source zebdualrate_loop model/loop.sv --include DIR +PLUSARGS
-
-where DIR holds the model's generated `loop_params.svh` and the plusargs set its input. Failures and unknown outputs add up
-over the passes. Every branch must be taken in at least one pass, and one taken in neither
-counts as a failure, because a flash quantizer with monotonic thresholds makes no bubbles and
-the model alone would leave the bubble path unchecked.
+The signoff bench `logic_tb` runs `logic/tb/bench.sh`, which puts the loop model
+(`zebdualrate_loop`, `doc/model.md`) in that second pass. It writes the model's parameter
+include from `model/nominal.json` at 16 MS/s and drives the model with a 1.25 FS tone at
+62.5 kHz, noise and the fixed mismatch draw on, so that DOUT holds full-scale runs. In that
+pass the model gave 5102 checks, 40 overloads, 39 full-scale runs of 9 or more and no bubble
+(`logic/tb/bench.sh`).
 
 `logic/tb/run.sh` with the bench's own stimulus gave these figures in about one second.
 
@@ -127,7 +130,7 @@ stimulus pass serves a second source that holds one mid-scale code.
 
 `tests/faults/overload_count_early.patch` compares the run length with OVERLOAD_CYCLES - 1,
 as if the count started at zero, so the flag rises on the seventh full-scale code and drops on
-the eighth. The bench reports 1814 failures with it.
+the eighth. `logic/tb/bench.sh` on a copy with the patch reports 4781 failures over both passes.
 
 ## Implementation
 
