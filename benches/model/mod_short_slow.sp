@@ -1,0 +1,8 @@
+model mod_short_slow: zebdualrate at 8 MS/s, half-scale DC input, 8 settling and 32 decoded cycles for the loop delays
+.include ../../circuits/zebdualrate.spice
+.param period=125n settle=8 cycles=32 input_fs=0.5
+.param rateon=0
+
+.include ../trim.inc
+
+.include ../mod_dc.inc

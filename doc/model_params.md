@@ -1,0 +1,155 @@
+# Parameters of the loop model
+
+The loop model (`model/loop.sv`) is a linear network, OTA and adder between clock events, with
+the quantizer, DAC and direct path as events. Every value it uses comes from a simulation of
+the blocks at the same corner, with the netlist that the configuration gives (the extracted
+core where the core has its layout). The sign-off bench `model` does this in one command,
+`python3 model/params.py`, which signoff runs once per corner. It simulates the block decks in
+`benches/model/` and two decks of the sign-off set, writes `params.json` in the run folder,
+then runs the model in both rates with `model/run_model.py` (-6 dBFS at a fifth of the band,
+8192 cycles, noise on, the mismatch draw of seed 1) and gives its SNDR with `scripts/sndr.py`.
+
+Each deck is put together from its own text, signoff's header and signoff's netlist. An
+include of a file whose subcircuits all come with the netlist is dropped, so that the core is
+always the netlist's. Every run has its own folder, nothing is kept from one run to the next,
+and a failed simulation or a missing figure stops the bench with a non-zero exit.
+
+## Measurements
+
+| Parameter | Deck | How it is measured |
+|---|---|---|
+| `network.r_input_g_ohm`, `r_input_a_ohm` | `network.sp` | current into G and A from a 1 V differential input at 1 kHz |
+| `network.r_dac_g_ohm`, `r_dac_a_ohm` | `network.sp` | DC step of the current into G and A from all DAC units off to all on, which is 2 VREF over the three units in parallel |
+| `network.r_shunt_ohm` | `network.sp` | real part of A's admittance driven differentially, less that driven in common mode |
+| `network.c1_f`, `c2_f` | `network.sp` | current into G and into Y with A driven |
+| `network.c_g_f` | `network.sp` | G's admittance less C1, with the OTA outputs free |
+| `network.c_a_f` | `network.sp` | A's admittance less C1 and C2 |
+| `dac.unit_weights` | `network.sp` | each unit's DC step alone against the mean of the three |
+| `ota.dc_gain`, `pole1_hz`, `pole2_hz`, `zero_hz` | `ota_gain.sp` | fit of the OTA's gain into its loop load |
+| `ota.output_limit_v` | `ota_gain.sp` | DC sweep of a differential current into G |
+| `adder.alpha`, `pole_hz` | `adder.sp` | AC from Y to q at 10 kHz, and the -3 dB frequency |
+| `adder.direct_path_unit_v` | `adder.sp` | a third of the DC step of q from no unit to all three |
+| `quantizer.thresholds_v` | `benches/cmp_thresholds.sp` | the threshold search of the sign-off bench, unchanged |
+| `delay.dac_s`, `quantizer_input_s` | `mod_short_fast.sp`, `mod_short_slow.sp` | `loop_delay_ns` and `loop_delay_q_ns` of `benches/modulator.inc` |
+| `noise.input_v2_per_hz` | `noise.sp` | .noise from VINP to Y, the input-referred density squared and averaged over the band |
+
+The network deck holds every port of the core (VIN, G, A and Y) at its operating level with a
+source, so that each element shows up in the current of one source, and drives one port at a
+time. The AC runs are at 1 MHz at 16 MS/s and 0.5 MHz at 8 MS/s (ω Ts = 0.39, as in
+`network_ac`), with the corner's TRIM code, the rate bank set by the rate, and the real DAC with
+unit 0 on. The bias block feeds the OTA, so its input capacitance is counted on G. The OTA
+outputs are left free while G is driven. With Y held, the first stage's output swings hundreds
+of times V(G) at low frequency and its coupling to G reads as capacitance. At tt on the
+extracted core, C_g would then fall from 2.3 pF at 0.1 MHz to 1.0 pF at 100 MHz, while with Y
+free it reads 1.2 to 1.1 pF from 0.4 to 10 MHz.
+
+The OTA deck is `ota_ac` with the same loop load (`benches/ota_load.inc`) and the same two
+current injections (`benches/ota_zmatrix.inc`). It writes the gain A into the load, as
+`ota_ac` defines it, from 1 Hz to 10 GHz. We fit
+
+    A(s) = A0 (1 - s/wz) / ((1 + s/wp1) (1 + s/wp2))
+
+from 1 Hz to the unity-gain frequency, by a Sanathanan-Koerner iteration weighted so that the
+residual is the relative error. The zero is signed, and a positive `zero_hz` lies in the right
+half plane. The bench prints the worst error of the fit in dB and degrees over the same span.
+Above the unity-gain frequency the OTA has further poles that the fit does not follow.
+
+For the output limit the same deck sweeps a DC current between the two summing nodes. The
+capacitors leave the loop open at DC, so this is the OTA's transfer into the adder and its own
+CMFB divider. `output_limit_v` is the differential output at which the incremental gain has
+fallen to a tenth of its value at y = 0, on the nearer side. The current is the abscissa
+because V(G) moves by only a few millivolts over the whole range and would carry the
+simulator's tolerance.
+
+The adder deck loads QP and QN with the ladder and the three comparators held in their reset
+phase (CLK low), because the direct path steps on the falling edge. Y comes from an ideal
+source, so `pole_hz` is the pole of the adder node alone.
+
+The thresholds come from `cmp_thresholds` as CI runs it, with the 16 MHz clock, and the slow
+rate takes the same values. RATE does not reach the comparators, the ladder or the adder, and a
+comparator decides about 1.4 ns after the rising edge, long before the next edge in either rate.
+
+The delays come from a short run of the whole modulator in each rate with a half-scale DC
+input, 8 settling and 16 decoded cycles. The code falls about every fourth cycle there, which
+gives 5 to 7 falling steps at tt for `loop_delay_q_ts` to average over, and the bench fails with
+fewer than three. A zero input gave no more at tt (two steps in 8 cycles), because the loop
+then tends to hold each code for two cycles.
+
+The noise deck runs .noise on the core in the loop load of the OTA benches, from VINP to the
+differential output, over 128 points from a 128th of the band to the band edge. Driving VINP
+alone is a differential input of the same size, so the input-referred density is that of
+VINP - VINN. The deck switches from KLU back to the sparse solver, because KLU breaks .noise.
+The figure is an estimate and is labelled so in the file. It holds the thermal noise of the
+input, DAC and shunt resistors (the poly resistors make noise in .noise) and the OTA's thermal
+and flicker noise, and it leaves out the DAC switches and VREF. The model takes the average as
+white noise. At tt in the fast rate the density is 212 nV/√Hz at 3.9 kHz, where flicker noise
+dominates, and 84 nV/√Hz at the band edge.
+
+Comparator offsets and DAC unit errors enter the model as one draw of seed 1 at the
+specification's sigma limits (10 mV and 0.5%). The unit weights in the file are systematic
+only, and the schematic DAC has none.
+
+## Figures at tt
+
+From `signoff sim signoff/wip_model.toml model --corner tt`, a staging configuration with the
+library, core and simulator settings of `signoff/zebdualrate.toml`. The core is extracted and
+the other blocks are schematics. The TRIM code is 3.
+
+| Figure | 16 MS/s | 8 MS/s |
+|---|---|---|
+| OTA DC gain, dB | 61.06 | 61.57 |
+| OTA poles, kHz and MHz | 98.0, 85.5 | 53.2, 29.7 |
+| OTA zero, MHz | -1282 | -263 |
+| OTA unity-gain frequency, MHz | 84.8 | 41.0 |
+| Worst fit error up to the unity-gain frequency, dB and degrees | 0.62, 1.4 | 0.66, 2.8 |
+| OTA output limit, V differential | 0.825 | 0.882 |
+| Input and DAC resistors, kΩ | 90.05, 90.00 | 90.05, 90.00 |
+| Shunt, kΩ | 35.49 | 35.49 |
+| C1 and C2, pF | 3.209, 3.199 | 6.396, 6.399 |
+| C_g and C_a, pF | 1.158, 1.090 | 1.406, 1.113 |
+| Adder alpha, direct-path unit (mV), pole (MHz) | -0.514, -54.7, 128.8 | the same |
+| Thresholds, mV | -58.75, 0.14, 59.03 | the same |
+| Delay to the DAC select and to q, Ts | 0.508, 0.518 | 0.504, 0.511 |
+| Falling steps averaged | 7 | 5 |
+| Input noise density, estimate, nV/√Hz | 90.2 | 99.8 |
+| Model SNDR, dB | 53.45 | 52.15 |
+
+The DAC unit weights are 1 to within 1e-9. The noise densities are 8.1e-15 and 1.0e-14 V²/Hz,
+69 and 71 dB below the -6 dBFS tone over each band.
+
+One 8192-cycle record of the model scatters by about a decibel. With the file of this run,
+`model/run_model.py --params PARAMS --rate RATE --seed N` for noise seeds 1 to 5 gave 52.1 to
+53.5 dB at 16 MS/s and 51.4 to 52.8 dB at 8 MS/s. An earlier run of the bench with 10 settling
+and 10 or 12 decoded cycles gave delays within 25 ps of these and every other value equal, and
+the model gave 52.54 and 50.73 dB from it.
+
+## Other corners
+
+The same command at the other corners, with the decks as above.
+
+| Corner | TRIM | OTA DC gain at 16 MS/s, dB | Worst fit error, dB and degrees | Delay to q, Ts, 16 / 8 MS/s | Falling steps | Noise at 16 MS/s, nV/√Hz | Model SNDR, dB, 16 / 8 MS/s | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 61.06 | 0.66, 2.8 | 0.518 / 0.511 | 7 / 5 | 90.2 | 53.45 / 52.15 | 9.2 |
+| ss_hot | 0 | 57.09 | 0.66, 2.7 | 0.525 / 0.512 | 3 / 4 | 109.7 | 53.03 / 52.60 | 10.0 |
+| ss_cold | 0 | 62.87 | 0.80, 3.4 | 0.523 / 0.513 | 5 / 4 | 82.8 | 51.95 / 52.82 | 10.7 |
+| ff_cold | 7 | 62.37 | 0.65, 2.6 | 0.517 / 0.508 | 4 / 4 | 75.3 | 52.95 / 51.62 | 10.0 |
+
+The CPU minutes are those of the block runs. At ss_hot the fast rate had three falling steps,
+the least that the bench accepts.
+
+## Cost
+
+CPU time of each part in the run above, on a machine shared with other long simulations. The
+bench runs two ngspice processes at a time and took 5.5 minutes.
+
+| Part | CPU seconds |
+|---|---|
+| `mod_short_fast` | 123 |
+| `mod_short_slow` | 190 |
+| `cmp_thresholds` | 190 |
+| `ota_gain`, both rates | 24 |
+| `network`, both rates | 14 |
+| `noise`, both rates | 10 |
+| `adder` | 1 |
+| Model, both rates (Icarus) | about 20 |
+| Total | about 570 |
