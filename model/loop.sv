@@ -57,6 +57,10 @@ module zebdualrate_loop (
   real dac_source, direct_source, clip_level;
   integer clipped = 0;
   real last_ns, previous_edge_ns, max_step_ns;
+
+  // OTA output extremes and clipped steps over the recorded cycles
+  real output_high = 0.0, output_low = 0.0;
+  integer clipped_steps = 0, settle_cycles = 0, edge_count = 0;
   integer started = 0;
 
   logic [2:0] decision = 3'b000;
@@ -291,6 +295,14 @@ module zebdualrate_loop (
         x[X2] = (clip_level + r_z * x[X1]) / (1.0 + r_z);
       end
     end
+
+    y = clipped ? clip_level : x[X2] - r_z * (x[X1] - x[X2]);
+    if (y > output_high)
+      output_high = y;
+    if (y < output_low)
+      output_low = y;
+    if (clipped)
+      clipped_steps = clipped_steps + 1;
   endtask
 
   // The OTA leaves its limit once its unclipped output would move back inside.
@@ -357,6 +369,7 @@ module zebdualrate_loop (
     void'($value$plusargs("mismatch=%d", mismatch_on));
     void'($value$plusargs("mismatch_seed=%d", mismatch_seed));
     void'($value$plusargs("steps_per_period=%d", steps_per_period));
+    void'($value$plusargs("settle=%d", settle_cycles));
     if (steps_per_period < 1)
       $fatal(1, "zebdualrate_loop: steps_per_period must be at least 1");
     max_step_ns = PERIOD_S * 1.0e9 / steps_per_period;
@@ -421,6 +434,14 @@ module zebdualrate_loop (
     end
     previous_edge_ns = $realtime;
 
+    // decision n is recorded from edge n, so the extremes count from the first recorded one
+    if (edge_count == settle_cycles) begin
+      output_high = 0.0;
+      output_low = 0.0;
+      clipped_steps = 0;
+    end
+    edge_count = edge_count + 1;
+
     // DWA pointer takes (S + N) mod 3 of the last decision, state 3 acting as 0
     start = (pointer == 2'd3) ? 0 : pointer;
     mod1 = decision[0] & ~decision[1];
@@ -450,4 +471,7 @@ module zebdualrate_loop (
     advance($realtime);
     direct_source = direct_voltage(direct_select);
   end
+
+  final
+    $display("output_peak_v %.6e %.6e clipped_steps %0d", output_high, output_low, clipped_steps);
 endmodule

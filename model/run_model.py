@@ -246,6 +246,18 @@ def run_record(image, stimulus, record_path, trace_path=None):
     return text, log
 
 
+def output_extremes(log):
+    """Highest and lowest differential OTA output over the recorded cycles, and the clipped steps."""
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["output_peak_v"] and len(words) == 5 and words[3] == "clipped_steps":
+            try:
+                return float(words[1]), float(words[2]), int(words[4])
+            except ValueError:
+                break
+    raise ModelError(f"the model printed no OTA output extremes:\n{log}")
+
+
 def record_paths(record, count):
     record = Path(record)
     if count == 1:
@@ -315,6 +327,8 @@ def main(argv=None):
             if index == 0:
                 print("\n".join(line for line in log.splitlines() if line.startswith("mismatch")))
             line = f"{path}: {args.settle + args.cycles} cycles in {time.monotonic() - started:.1f} s"
+            high, low, clipped = output_extremes(log)
+            line += f", output_high_v = {high:.4f}, output_low_v = {low:.4f}, clipped_steps = {clipped}"
             if tone_cycles:
                 result = analyse_record(text, args.rate)
                 errors.append(result["inband_error_power"])
