@@ -2,9 +2,10 @@
 CONFIG := signoff/zebdualrate.toml
 CORNER ?= tt
 PYTHON ?= python3
-BENCHES := ota_ac ota_stb bias_start cmp_offset cmp_thresholds dac_match clocking_tb network_ac mod_dc_fast mod_dc_slow
+BENCHES := ota_ac ota_stb bias_start cmp_offset cmp_thresholds dac_match clocking_tb network_ac mod_dc_fast mod_dc_slow model agree
 
 .PHONY: all setup run test pytest layout signoff pending mod_tone crossings logic flow $(BENCHES) clean
+.PHONY: sweep_params delay_sweep swing_runs seed_spread sndr_level noise_estimate
 
 all: run
 
@@ -29,6 +30,28 @@ CROSSINGS := ss_cold,ff_hot_low,ss_bcs_cold,ff_wcs_hot
 crossings: layout
 	signoff sim -j 2 benches/crossings.toml bias_ramp --corner tt,ss_hot,ss_cold,ff_cold,$(CROSSINGS)
 	signoff sim -j 2 benches/crossings.toml ota_ac ota_stb bias_start cmp_offset cmp_thresholds dac_match clocking_tb --corner $(CROSSINGS) --samples 0
+
+SWEEP_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_bcs_cold
+
+# the corners' own model parameter files for the sweeps, outside CI (about 45 minutes, two ngspice runs)
+sweep_params: layout
+	signoff sim -j 1 --out build/sweeps/blocks benches/crossings.toml model --corner $(SWEEP_CORNERS)
+
+# model sweeps on the files of sweep_params, outside CI, recorded in doc/sweeps.md
+delay_sweep:
+	$(PYTHON) model/sweep.py delay
+
+swing_runs:
+	$(PYTHON) model/sweep.py swing
+
+seed_spread:
+	$(PYTHON) model/sweep.py seeds
+
+sndr_level:
+	$(PYTHON) model/sweep.py level
+
+noise_estimate:
+	$(PYTHON) model/sweep.py noise
 
 # output logic: Icarus testbench, then the stock OpenROAD flow
 logic:

@@ -24,21 +24,23 @@ Row T1 is the simulation fault that stopped the whole-modulator runs.
      - serious
      - C1 and C2 have three binary trim units (TRIM[2:0], steps of Ts/16), so RC stays within
        ±3.5% at 27 C. The code is set from the wafer's sheet resistance and MIM density.
-     - ``mod_dc_fast`` prints ``trim_code`` at every corner. The model SNDR over corners and the
-       RC-against-delay sweep come with the model (listed in ``signoff/pending``).
+     - ``mod_dc_fast`` prints ``trim_code`` at every corner. The ``model`` bench gives the SNDR
+       at every corner with its code, and ``make delay_sweep`` the RC-against-delay table of the
+       sweep notes (unstable only at RC 0.80 from 0.60 Ts).
    * - R2
      - At RC = 0.80 the OTA output needs ±0.45 V a side at -6 dBFS and clips.
      - serious
      - The trim of R1 and a filter scale g = 0.35 keep a -2 dBFS tone within ±0.3 V a side.
      - ``mod_dc_fast`` prints the OTA output extremes (``yp_max`` and the others) at every corner.
-       The -2 dBFS runs at the crossings are listed in ``signoff/pending``.
+       ``make swing_runs`` runs a -2 dBFS tone in the model at ff_cold and ss_bcs_cold (peak
+       ±0.51 and -0.533 V differential, no clipping; sweep notes).
    * - R3
      - At ss, 125 C, slow passives and DAC unit mismatch at 0.5% sigma with fixed unit use leave
        the model row to its seed.
      - serious
      - Trim, and data-weighted averaging of the three main DAC units in ``clocking``.
-     - ``clocking_tb`` checks the rotation at every corner. The ten-seed model run at ss_hot is
-       listed in ``signoff/pending``.
+     - ``clocking_tb`` checks the rotation at every corner. ``make seed_spread`` runs ten
+       mismatch seeds at ss_hot (worst 49.0 dB, mean 51.1 dB; sweep notes).
    * - R4
      - A DAC switch on a 0.5 V reference has no gate drive at ss, -40 C, 1.08 V.
      - serious
@@ -50,7 +52,8 @@ Row T1 is the simulation fault that stopped the whole-modulator runs.
      - One 512-cycle record cannot settle a 3 dB agreement between model and transistors.
      - serious
      - Four transistor records against 64 model records.
-     - The agreement run comes with the model (listed in ``signoff/pending``).
+     - ``agree`` prints each transistor record's error power and the difference of the power
+       means. The model notes give the estimator's spread from 64 model records.
    * - R6
      - The loop delay budget left out the resistors' own capacitance on the quantizer node.
      - serious
@@ -61,7 +64,7 @@ Row T1 is the simulation fault that stopped the whole-modulator runs.
      - A half-scale DC input decodes well even with a poor loop.
      - minor
      - Loop quality is judged by the model with the delay and swing that the transistors show.
-     - ``mod_dc_fast`` prints swing and delay. Model rows are listed in ``signoff/pending``.
+     - ``mod_dc_fast`` prints swing and delay. The ``model`` bench takes both at every corner.
    * - R8
      - A CMFB pair at 0.5 V has no headroom at ss, -40 C, 1.08 V.
      - minor
@@ -75,8 +78,9 @@ Row T1 is the simulation fault that stopped the whole-modulator runs.
      - The code is computed from the kit's room-temperature sheet resistance and MIM density at
        the corner's process, and held at the corner's temperature. The step is still 1/16 of
        nominal, which leaves up to 3.7% at 27 C where the code changes near the short-RC end, so
-       a part there reaches +5.8% at 125 C. Finer steps need a fourth trim bit, which is open in
-       ``signoff/pending`` (``trim_step``).
+       a part there reaches +5.8% at 125 C. ``make delay_sweep`` settles it: RC within ±6% costs
+       at most 0.87 dB at the worst corner against RC = 1.00 (sweep notes), so no fourth trim
+       bit is added.
      - Every loop bench derives the code the same way (``trim_code`` printed by ``mod_dc_fast``).
        The hot and cold swing figures of ``mod_dc_fast`` show the drifted RC.
    * - S2

@@ -177,9 +177,12 @@ and 0.50e-15 V²/Hz at 8 MS/s. Flicker noise is not counted. Over the 500 kHz ba
 | --record, --workdir | dout.txt in build/model/RATE | output record (several get _000, _001 ...) and working folder |
 | --trace | | also write each cycle's DOUT, DWA pointer and DAC selects |
 | --ideal | | ideal OTA, adder, quantizer and DAC, both selects at 0.52 Ts, network at a1' = 0.350 and a2' = 0.707 |
+| --include-only | | write `loop_params.svh` into the workdir for another bench, such as `logic_tb`, and stop |
 
-The runner prints the mismatch draw, then the SNDR and in-band error of each tone record, and
-the power mean of the in-band error when it runs several. It exits with 1 when Icarus fails to
+The runner prints the mismatch draw, then for each record the highest and lowest differential
+OTA output over the recorded cycles (`output_high_v`, `output_low_v`), the number of steps
+spent at the output limit (`clipped_steps`), and the SNDR and in-band error of a tone record,
+and the power mean of the in-band error when it runs several. It exits with 1 when Icarus fails to
 compile or run, or when a record is short or malformed, and then writes no record.
 
 ## Results
@@ -211,6 +214,27 @@ The second pole of the OTA is an assumption in nominal.json. In a copy with
 
 The agreement run needs 64 records of 512 cycles with the noise off. From one compile they
 took 31 s in all (`python3 model/run_model.py --rate fast --noise off --cycles 512 --records 64`).
+
+## Agreement with the transistors
+
+The `agree` bench (`scripts/agree.py`) compares the in-band error power of the model with that
+of the transistors at tt in the fast rate, with the noise off on both sides and no mismatch
+draw in the model, because the transistor records have neither. It runs the model bench's
+block runs for the tt parameter file beside four 512-cycle transistor records (64 settling
+cycles, the tone at bin 3 with phases of 0, 90, 180 and 270 degrees, one ngspice thread each,
+reltol 1e-3 as in the DC benches), then 64 model records with the phase stepped by 5.6
+degrees. It prints each transistor record's error power, the two power means and their
+difference (`error_power_delta_db`).
+
+A 512-cycle record has only 15 bins in the band, so its error power scatters widely. The 64
+model records from the tt parameter file of `signoff sim signoff/zebdualrate.toml model
+--corner tt` (commit 871f1c1) have a power mean of -56.68 dB and a standard deviation of
+2.4 dB, from -63.4 to -52.2 dB. Taking four of them 90 degrees apart, the sixteen possible
+sets have power means within ±2.4 dB of the 64-record mean (standard deviation 1.2 dB). Four
+records drawn at random from the 64 miss the mean by more than 3 dB in 1.2% of 20000 draws.
+By the same resampling, a model that matches the transistors exactly passes the 3 dB row in
+99% of draws, and one whose true error power is 1.5 dB off in 89 to 93% (the range covers
+both signs).
 
 ## Tests
 

@@ -70,9 +70,10 @@ rate takes the same values. RATE does not reach the comparators, the ladder or t
 comparator decides about 1.4 ns after the rising edge, long before the next edge in either rate.
 
 The delays come from a short run of the whole modulator in each rate with a half-scale DC
-input, 8 settling and 16 decoded cycles. The code falls about every fourth cycle there, which
-gives 5 to 7 falling steps at tt for `loop_delay_q_ts` to average over, and the bench fails with
-fewer than three. A zero input gave no more at tt (two steps in 8 cycles), because the loop
+input, 8 settling and 32 decoded cycles. The code falls about every third cycle there, which
+gave 13 and 10 falling steps at tt for `loop_delay_q_ts` to average over, and the bench fails
+with fewer than three. With 16 decoded cycles ss_hot had only three in the fast rate.
+A zero input gave no more at tt (two steps in 8 cycles), because the loop
 then tends to hold each code for two cycles.
 
 The noise deck runs .noise on the core in the loop load of the OTA benches, from VINP to the
@@ -91,9 +92,8 @@ only, and the schematic DAC has none.
 
 ## Figures at tt
 
-From `signoff sim signoff/wip_model.toml model --corner tt`, a staging configuration with the
-library, core and simulator settings of `signoff/zebdualrate.toml`. The core is extracted and
-the other blocks are schematics. The TRIM code is 3.
+From `signoff sim signoff/zebdualrate.toml model --corner tt` on commit 871f1c1. The core is
+extracted and the other blocks are schematics. The TRIM code is 3.
 
 | Figure | 16 MS/s | 8 MS/s |
 |---|---|---|
@@ -109,10 +109,10 @@ the other blocks are schematics. The TRIM code is 3.
 | C_g and C_a, pF | 1.158, 1.090 | 1.406, 1.113 |
 | Adder alpha, direct-path unit (mV), pole (MHz) | -0.514, -54.7, 128.8 | the same |
 | Thresholds, mV | -58.75, 0.14, 59.03 | the same |
-| Delay to the DAC select and to q, Ts | 0.508, 0.518 | 0.504, 0.511 |
-| Falling steps averaged | 7 | 5 |
+| Delay to the DAC select and to q, Ts | 0.508, 0.518 | 0.504, 0.510 |
+| Falling steps averaged | 13 | 10 |
 | Input noise density, estimate, nV/√Hz | 90.2 | 99.8 |
-| Model SNDR, dB | 53.45 | 52.15 |
+| Model SNDR, dB | 53.45 | 51.05 |
 
 The DAC unit weights are 1 to within 1e-9. The noise densities are 8.1e-15 and 1.0e-14 V²/Hz,
 69 and 71 dB below the -6 dBFS tone over each band.
@@ -125,31 +125,34 @@ the model gave 52.54 and 50.73 dB from it.
 
 ## Other corners
 
-The same command at the other corners, with the decks as above.
+The `model` bench of the CI run of commit 58f53ae (`.ci/run` on a clean clone), at every
+corner. The fit error is the worse of the two rates.
 
 | Corner | TRIM | OTA DC gain at 16 MS/s, dB | Worst fit error, dB and degrees | Delay to q, Ts, 16 / 8 MS/s | Falling steps | Noise at 16 MS/s, nV/√Hz | Model SNDR, dB, 16 / 8 MS/s | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 | 61.06 | 0.66, 2.8 | 0.518 / 0.511 | 7 / 5 | 90.2 | 53.45 / 52.15 | 9.2 |
-| ss_hot | 0 | 57.09 | 0.66, 2.7 | 0.525 / 0.512 | 3 / 4 | 109.7 | 53.03 / 52.60 | 10.0 |
-| ss_cold | 0 | 62.87 | 0.80, 3.4 | 0.523 / 0.513 | 5 / 4 | 82.8 | 51.95 / 52.82 | 10.7 |
-| ff_cold | 7 | 62.37 | 0.65, 2.6 | 0.517 / 0.508 | 4 / 4 | 75.3 | 52.95 / 51.62 | 10.0 |
+| tt | 3 | 61.06 | 0.66, 2.8 | 0.518 / 0.510 | 13 / 10 | 90.2 | 53.45 / 51.05 | 16.3 |
+| ss_hot | 0 | 57.09 | 0.66, 2.7 | 0.524 / 0.512 | 8 / 9 | 109.7 | 52.95 / 52.60 | 16.0 |
+| ss_cold | 0 | 62.87 | 0.80, 3.4 | 0.524 / 0.513 | 10 / 10 | 82.8 | 51.95 / 52.64 | 17.0 |
+| ff_cold | 7 | 62.37 | 0.65, 2.6 | 0.517 / 0.508 | 9 / 10 | 75.3 | 53.26 / 52.04 | 16.4 |
 
-The CPU minutes are those of the block runs. At ss_hot the fast rate had three falling steps,
-the least that the bench accepts.
+The CPU minutes are those of the block runs, on a machine that ran about twenty simulations on
+eight cores at the time, so they are higher than on a quiet machine (13.9 at tt alone). Every
+model row is met at every corner, the stretch rows of 50 dB too. The worst corner is ss_cold
+at 16 MS/s (51.95 dB) and tt at 8 MS/s (51.05 dB).
 
 ## Cost
 
-CPU time of each part in the run above, on a machine shared with other long simulations. The
-bench runs two ngspice processes at a time and took 5.5 minutes.
+CPU time of each part in the tt run of `signoff sim signoff/zebdualrate.toml model --corner tt`
+on commit 871f1c1, on a machine shared with other long simulations. The bench runs two ngspice
+processes at a time.
 
 | Part | CPU seconds |
 |---|---|
-| `mod_short_fast` | 123 |
-| `mod_short_slow` | 190 |
-| `cmp_thresholds` | 190 |
-| `ota_gain`, both rates | 24 |
-| `network`, both rates | 14 |
+| `mod_short_fast` | 279 |
+| `mod_short_slow` | 348 |
+| `cmp_thresholds` | 161 |
+| `ota_gain`, both rates | 20 |
+| `network`, both rates | 12 |
 | `noise`, both rates | 10 |
 | `adder` | 1 |
-| Model, both rates (Icarus) | about 20 |
-| Total | about 570 |
+| Total of the block runs | 831 |
