@@ -356,12 +356,15 @@ def swing_runs(args):
     report("swing_runs", text, {f"{c}/{r}": v for (c, r), v in results.items()}, started, cpu_before)
 
 
+def one_corner(args, corner):
+    """Provenance lines and parameters of one corner's file."""
+    files = {corner: corner_file(args.params_dir, corner)}
+    return provenance(files), read_parameters(files[corner])
+
+
 def seed_spread(args):
     started, cpu_before = time.monotonic(), children_cpu()
-    corner = "ss_hot"
-    files = {corner: corner_file(args.params_dir, corner)}
-    lines = provenance(files)
-    tree = read_parameters(files[corner])
+    lines, tree = one_corner(args, "ss_hot")
     points = []
     for rate in ("fast", "slow"):
         period = tree["rates"][rate]["period_s"]
@@ -397,10 +400,7 @@ def seed_spread(args):
 
 def sndr_level(args):
     started, cpu_before = time.monotonic(), children_cpu()
-    corner = "tt"
-    files = {corner: corner_file(args.params_dir, corner)}
-    lines = provenance(files)
-    tree = read_parameters(files[corner])
+    lines, tree = one_corner(args, "tt")
     levels = [-60 + 3 * step for step in range(21)]
     points = []
     for rate in ("fast", "slow"):
@@ -454,10 +454,7 @@ def plot_level(levels, results, output, label):
 
 def noise_estimate(args):
     started, cpu_before = time.monotonic(), children_cpu()
-    corner = "tt"
-    files = {corner: corner_file(args.params_dir, corner)}
-    lines = provenance(files)
-    tree = read_parameters(files[corner])
+    lines, tree = one_corner(args, "tt")
     vref = tree["vref_v"]
     points = []
     for rate in ("fast", "slow"):
