@@ -59,6 +59,44 @@ frequency is 17 to 18% higher (the layout notes give both).
 
 ![core layout](doc/img/core_layout.png)
 
+### The loop model and the output logic
+
+The model (`model/loop.sv`, `doc/model.md`) is a real-number SystemVerilog description of the
+loop that runs in Icarus. The `model` bench simulates the blocks at the corner (OTA gain in
+its loop load, the built network with the corner's TRIM code, adder, thresholds, DAC units,
+the two loop delays from a short run of the whole modulator, and .noise), writes the
+parameter file and runs the model with a -6 dBFS tone at one fifth of the band over 8192
+cycles in each rate (`doc/model_params.md`). Its noise is an estimate from .noise. The
+`agree` bench compares the model's in-band error power with four 512-cycle transistor
+records at tt. The longer sweeps (RC against loop delay, trim step, -2 dBFS swing, mismatch
+seeds, SNDR against level, noise) are make targets whose results are in `doc/sweeps.md`.
+
+The logic after DOUT (`logic/`, `doc/logic.md`) decodes the thermometer code with a bubble
+flag, registers it, and raises an overload flag after eight equal full-scale codes. Its
+testbench runs with its own stimulus and then around the loop model, and the stock OpenROAD
+flow routes it on the kit's standard cells.
+
+Figures from the benches of the CI run of 58f53ae:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Model SNDR, -6 dBFS at one fifth of the band, 16 MS/s, dB | 53.45 | 52.95 | 51.95 | 53.26 | at least 46 (stretch 50) |
+| Model SNDR, 8 MS/s, dB | 51.05 | 52.60 | 52.64 | 52.04 | at least 46 (stretch 50) |
+| Loop delay to the quantizer input, 16 / 8 MS/s, Ts | 0.518 / 0.510 | 0.524 / 0.512 | 0.524 / 0.513 | 0.517 / 0.508 | 0.52 ± 0.02 (budget) |
+| Input noise density at 16 MS/s, estimate from .noise, nV/√Hz | 90.2 | 109.7 | 82.8 | 75.3 | |
+| Agreement, in-band error power, model against transistors, dB | @@AGREE@@ | | | | at most 3 |
+| Logic testbench failures, unknown outputs after reset | 0, 0 | | | | 0, 0 |
+| Logic worst setup and hold slack, slow and fast corners, ns | 20.35, 0.157 | | | | at least 0 |
+| Logic detailed-route violations | 0 | | | | 0 |
+
+Four planted faults are caught: a DWA wiring slip by `clocking_tb` (CI run of 40bb276),
+direct-path resistors at the DAC units' width by the model rows (41.1 and 38.5 dB at tt,
+`signoff sim signoff/zebdualrate.toml model --corner tt` on a patched copy of 871f1c1), an
+overload counter that fires a cycle early by `logic_tb` (4781 failures, `logic/tb/bench.sh`
+on a patched copy), and a missing MIM top-via row by LVS (CI run of 40bb276).
+
+![model spectrum](doc/img/model_spectrum_tt_fast.png)
+
 ### A tone on transistors
 
 The tone bench runs a -6 dBFS tone at one fifth of the band, 64 settling and 1024 decoded
@@ -109,14 +147,18 @@ An output of N ones stands for (2N - 3)/3 of full scale.
 
 The project needs `signoff` (the sign-off command installed on the machine), ngspice,
 KLayout with the kit's PCells, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys,
-OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and Python 3 with pip. Only a run whose last line reads SIGNOFF PASS is signed off. Two commands do all the
-set-up on a fresh machine:
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and Python 3 with pip. Only a
+run whose last line reads SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh
+machine:
 
     make run     # the whole modulator at typical, 16 MS/s, half-scale DC input (about 35 minutes)
     make test    # pytest, then `signoff run` on every configuration in signoff/, then the open items
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (benches: ota_ac, ota_stb, bias_start,
-cmp_offset, cmp_thresholds, dac_match, clocking_tb, network_ac, mod_dc_fast, mod_dc_slow).
+cmp_offset, cmp_thresholds, dac_match, clocking_tb, network_ac, mod_dc_fast, mod_dc_slow, model,
+agree). `model` runs the block simulations that give the loop model its parameters at the
+corner and then the model in both rates (`doc/model.md`, `doc/model_params.md`), and `agree`
+compares the model with four transistor records at tt.
 `make layout` draws the core (build/gds/core.gds, not committed). `make logic` runs the output
 logic's testbench in Icarus and `make flow` takes the logic through the stock OpenROAD flow
 (`doc/logic.md`). Outside CI, `make mod_tone`
@@ -137,13 +179,16 @@ Both work round faults of ngspice that stopped the whole-modulator runs (`doc/fa
 | benches/ | ngspice testbenches, one per sign-off bench |
 | signoff/ | the configuration, the locked limits and the list of open items (`pending`) |
 | scripts/ | decoding of the DOUT record, SNDR and the spectrum plot |
-| model/ | loop coefficients, the network algebra and an ideal reference loop |
+| model/ | the loop model and its runner, the parameter extraction, loop coefficients, the network algebra and an ideal reference loop |
 | tests/ | pytest cases, their inputs in tests/cases/, planted faults |
 | doc/ | design notes, design review, design failures |
 
 ## Open items
 
-`signoff/pending` lists every row and part that is not met or not built yet, with its reason.
-`make test` prints it at the end. Besides the model, the logic and the datasheet, which come
-next, it holds the CI time: the DC runs on the extracted core are long, so CI takes about an
-hour on 8 cores and would not finish within two hours on 2.
+`signoff/pending` lists every row and part that is not met or not built yet, with its reason,
+and `make test` prints it at the end. It holds the datasheet's generated tables, which wait
+for a whole CI run of the current commit, the tone runs on transistors at the final settings,
+and the CI time. CI takes more than an hour on 8 cores, because the whole-modulator runs on
+the extracted core are long (about 35 CPU-minutes for the 16 MS/s DC run and twice that at
+8 MS/s and for each agreement record), so it is not near the 30 minutes that the
+specification aims at.
