@@ -69,7 +69,7 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def number(value, digits=3):
+def number(value, digits=4):
     value = float(value)
     if value == 0:
         return "0"

@@ -84,7 +84,7 @@ Figures from the benches of the CI run of 58f53ae:
 | Model SNDR, 8 MS/s, dB | 51.05 | 52.60 | 52.64 | 52.04 | at least 46 (stretch 50) |
 | Loop delay to the quantizer input, 16 / 8 MS/s, Ts | 0.518 / 0.510 | 0.524 / 0.512 | 0.524 / 0.513 | 0.517 / 0.508 | 0.52 ± 0.02 (budget) |
 | Input noise density at 16 MS/s, estimate from .noise, nV/√Hz | 90.2 | 109.7 | 82.8 | 75.3 | |
-| Agreement, in-band error power, model against transistors, dB | @@AGREE@@ | | | | at most 3 |
+| Agreement, in-band error power, model against transistors, dB | 1.61 | | | | at most 3 |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | | | | 0, 0 |
 | Logic worst setup and hold slack, slow and fast corners, ns | 20.35, 0.157 | | | | at least 0 |
 | Logic detailed-route violations | 0 | | | | 0 |
@@ -107,12 +107,17 @@ mod_tone_RATE --corner CORNER`. An ideal four-level loop fed with the same sine
 so these runs check that the loop shapes its noise, and are not the specification's SNDR rows,
 which come with the model.
 
-The runs on commit 3e59386, with trtol=1, the revised comparator and the coefficients for
-0.52 Ts, were started at tt, ss_hot, ss_cold and ff_cold at 16 MS/s, at tt at 8 MS/s, and at
-tt with the tone at bins 5 and 9. The six 16 MS/s runs reached signoff's 120-minute time-out
-after about 86 CPU-minutes each on a machine shared with the CI run, without a stop, and the
-8 MS/s run had not finished when this README was written. They are open in `signoff/pending`
-(`tone_runs`) and have no figure here. The tone benches now allow 240 and 360 minutes.
+The runs at the final settings, on commit b21a874, were started at tt, ss_hot, ss_cold and
+ff_cold at 16 MS/s, at tt at 8 MS/s, and at tt with the tone at bins 5 and 9. None stopped, but
+none ended either. After about 120 CPU-minutes each they were put at the lowest priority while
+a CI run used the machine, and the six 16 MS/s runs then reached signoff's 240-minute limit,
+which counts wall time. A profile of the tt 16 MS/s deck over 26 cycles took 576 time points
+and 8.4 CPU-seconds a period, so one 1090-period record needs about 150 CPU-minutes. They are
+open in `signoff/pending` (`tone_runs`) and have no figure here.
+
+The agreement records of the `agree` bench are 512-cycle tone records on the extracted core
+at tt, 16 MS/s. In the CI run of 58f53ae their in-band error powers were -58.44, -57.81,
+-57.43 and -59.84 dB, a power mean of -58.29 dB against -56.68 dB for 64 model records.
 
 An earlier set on commit a8dd90e, with the first-cut comparator, the coefficients for 0.53 Ts,
 the benches' reltol of 1e-3 and the default trtol, finished at 16 MS/s at tt, ss_hot and
