@@ -76,7 +76,10 @@ flag, registers it, and raises an overload flag after eight equal full-scale cod
 testbench runs with its own stimulus and then around the loop model, and the stock OpenROAD
 flow routes it on the kit's standard cells.
 
-Figures from the benches of the CI run of 58f53ae:
+The run of `.ci/run` on a clean clone of commit 58f53ae with an empty HOME ended SIGNOFF PASS
+for both configurations, with every row of the specification and of the project met (the
+open items of `signoff/pending` are the project's own). It took 120 minutes on 8 cores and
+671 CPU-minutes. Its figures for the rows added since the table above:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -191,9 +194,8 @@ Both work round faults of ngspice that stopped the whole-modulator runs (`doc/fa
 ## Open items
 
 `signoff/pending` lists every row and part that is not met or not built yet, with its reason,
-and `make test` prints it at the end. It holds the datasheet's generated tables, which wait
-for a whole CI run of the current commit, the tone runs on transistors at the final settings,
-and the CI time. CI takes more than an hour on 8 cores, because the whole-modulator runs on
-the extracted core are long (about 35 CPU-minutes for the 16 MS/s DC run and twice that at
-8 MS/s and for each agreement record), so it is not near the 30 minutes that the
-specification aims at.
+and `make test` prints it at the end. It holds the tone runs on transistors at the final
+settings, the datasheet's transistor spectrum, which waits for them, and the CI time. CI takes two hours on 8 cores, because the whole-modulator runs on the
+extracted core are long (about 38 CPU-minutes for the 16 MS/s DC run, about 50 at 8 MS/s and
+about 60 for each agreement record in the CI run of 58f53ae), so it is far from the 30
+minutes that the specification aims at.
