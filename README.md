@@ -171,7 +171,9 @@ compares the model with four transistor records at tt.
 logic's testbench in Icarus and `make flow` takes the logic through the stock OpenROAD flow
 (`doc/logic.md`). Outside CI, `make mod_tone`
 runs the tone bench (CORNER, RATE=fast or slow) and `make crossings` the crossings of the
-ranges (`doc/crossings.md`). CI runs `.ci/run`, which calls `make test`.
+ranges (`doc/crossings.md`). `make sweep_params` writes the model's parameter files at the corners, and
+`make delay_sweep`, `swing_runs`, `seed_spread`, `sndr_level` and `noise_estimate` run the
+model sweeps on them (`doc/sweeps.md`). CI runs `.ci/run`, which calls `make test`.
 
 Every clocked transient bench limits its step to 0.5 ns and every configuration sets trtol=1.
 Both work round faults of ngspice that stopped the whole-modulator runs (`doc/failures.md`).
