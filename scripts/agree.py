@@ -10,20 +10,22 @@ mismatch, because the transistor records have neither.
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.ideal_loop import band_fifth_bin  # noqa: E402
+from model.params import ExtractionError, assemble_deck, run_ngspice  # noqa: E402
 from scripts.decode import RecordError  # noqa: E402
 from scripts.sndr import SpectrumError, analyse_record  # noqa: E402
 
+# the transistor deck's record; the model records take the same
+TONE_DECK = ROOT / "benches" / "model" / "tone_512.sp"
 SETTLE = 64
 CYCLES = 512
-PERIOD = "62.5n"
 INPUT_FS = 0.5
 TRANSISTOR_PHASES = (0, 90, 180, 270)
 MODEL_RECORDS = 64
@@ -31,31 +33,6 @@ MODEL_RECORDS = 64
 
 class AgreeError(Exception):
     pass
-
-
-def top_level():
-    """The top level without its include of the core, which the signoff netlist brings."""
-    lines = (ROOT / "circuits" / "zebdualrate.spice").read_text().splitlines()
-    kept = [line for line in lines if not re.match(r"\s*\.include\b", line, re.IGNORECASE)]
-    return "\n".join(kept) + "\n"
-
-
-def transistor_deck(phase):
-    return "\n".join([
-        f"agree: zebdualrate at 16 MS/s, -6 dBFS tone at phase {phase} degrees, {SETTLE} settling and {CYCLES} decoded cycles",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        ".include ../top.spice",
-        f".param period={PERIOD} settle={SETTLE} cycles={CYCLES} input_fs={INPUT_FS}",
-        f".param tone_cycles={band_fifth_bin(CYCLES)} phase={phase}",
-        ".param rateon=1",
-        f".include {ROOT / 'benches' / 'trim.inc'}",
-        # as in the DC benches, which run with it at every corner: it halves the run
-        ".options reltol=1e-3",
-        f".include {ROOT / 'benches' / 'mod_tone.inc'}",
-        ".end",
-        "",
-    ])
 
 
 def error_power(record):
@@ -103,24 +80,20 @@ def run_model(workdir, parameters):
 
 
 def run_transistors(workdir):
-    (workdir / "top.spice").write_text(top_level())
-    runs = []
-    for phase in TRANSISTOR_PHASES:
-        folder = workdir / f"transistor_{phase}"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "deck.sp").write_text(transistor_deck(phase))
-        log = open(folder / "ngspice.log", "w")
-        runs.append((folder, log, subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+    """Error power of each transistor record, one ngspice thread each, all at once."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    powers = []
-    for folder, log, process in runs:
-        code = process.wait()
-        log.close()
-        text = (folder / "ngspice.log").read_text(errors="replace")
-        if code != 0 or re.search(r"(?i)timestep too small|simulation\(s\) aborted|^error", text, re.MULTILINE):
-            raise AgreeError(f"ngspice failed in {folder} (exit {code}); see its ngspice.log")
-        powers.append(error_power(folder / "dout.txt"))
-    return powers
+    def one(phase):
+        folder = workdir / f"transistor_{phase}"
+        run_ngspice(folder, "tone", assemble_deck(TONE_DECK, header, netlist, {"phase": phase}))
+        return error_power(folder / "dout.txt")
+
+    with ThreadPoolExecutor(max_workers=len(TRANSISTOR_PHASES)) as pool:
+        futures = [pool.submit(one, phase) for phase in TRANSISTOR_PHASES]
+        try:
+            return [future.result() for future in futures]
+        except ExtractionError as error:
+            raise AgreeError(str(error)) from error
 
 
 def power_db(powers):

@@ -1,0 +1,12 @@
+agree: zebdualrate at 16 MS/s, -6 dBFS tone at one fifth of the band, 64 settling and 512 decoded cycles
+.include ../../circuits/zebdualrate.spice
+.param period=62.5n settle=64 cycles=512 input_fs=0.5 tone_cycles=3
+.param rateon=1
+
+.include ../trim.inc
+
+* as in the DC benches, which run with it at every corner: it halves the run
+.options reltol=1e-3
+
+* the tone starts at the phase that the agreement run gives
+.include ../mod_tone.inc
