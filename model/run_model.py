@@ -181,12 +181,18 @@ def compile_model(workdir, sources=None):
     return image
 
 
-def prepare(params, rate, workdir, sources=None, ideal=False):
+def write_parameters(params, rate, workdir, ideal=False):
+    """Check the file's values of one rate and write them as the include in the workdir."""
     values = load_parameters(params, rate, ideal)
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     write_include(values, workdir / INCLUDE, f"{params}, rate {rate}{', made ideal' if ideal else ''}")
-    return values, compile_model(workdir, sources)
+    return values
+
+
+def prepare(params, rate, workdir, sources=None, ideal=False):
+    values = write_parameters(params, rate, workdir, ideal)
+    return values, compile_model(Path(workdir).resolve(), sources)
 
 
 def _run(image, plusargs):
@@ -304,9 +310,7 @@ def main(argv=None):
 
     try:
         if args.include_only:
-            workdir.mkdir(parents=True, exist_ok=True)
-            values = load_parameters(args.params, args.rate, args.ideal)
-            write_include(values, workdir / INCLUDE, f"{args.params}, rate {args.rate}")
+            write_parameters(args.params, args.rate, workdir, args.ideal)
             return 0
         values, image = prepare(args.params, args.rate, workdir, ideal=args.ideal)
         period = values["PERIOD_S"]
