@@ -93,6 +93,15 @@ the whole modulator with the extracted core (134 s against 252 s for 32 cycles a
 pays for it. The DC benches keep their reltol of 1e-3, since they measure cycle averages, and
 the tone benches use the configuration's 1e-4.
 
+**Seen again with trtol=1.** To shorten the tone runs, commit 060b7a2 gave the tone benches
+the DC benches' reltol of 1e-3 (trtol=1 and the 0.5 ns limit kept). The 16 MS/s run at ss_cold
+stopped at 10.3148 µs, 2.3 ns after the rising edge of cycle 165 ("Timestep too small ...
+trouble with node vref"), the signature of the second way above; the runs at the other corners
+went on. So trtol=1 narrows the window and does not close it at 1e-3, and the tone benches went
+back to the configuration's 1e-4, which has not stopped in any tone run. The DC benches and the
+agreement records still run at 1e-3: their trajectories have ended in every CI run, and one
+that changes (a new netlist, corner or phase) can meet the same stop, which then voids the run.
+
 **What did not help, and why.** Solver options that leave the steps alone (KLU or Sparse, gmin,
 itl4 up to 500, abstol) stopped at the same instant, because the failing step is unchanged.
 With the 2 ns limit, options that change the step sequence (reltol, trtol, trap, maxord, the
