@@ -5,7 +5,9 @@ agree: zebdualrate at 16 MS/s, -6 dBFS tone at one fifth of the band, 64 settlin
 
 .include ../trim.inc
 
-* as in the DC benches, which run with it at every corner: it halves the run
+* as in the DC benches: it halves the run. A 16 MS/s tone record at ss_cold stopped at 1e-3,
+* where the tone benches now keep 1e-4 (design failure notes); these records run at tt only,
+* and their trajectories ended in every CI run.
 .options reltol=1e-3
 
 * the tone starts at the phase that the agreement run gives
