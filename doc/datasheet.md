@@ -112,8 +112,24 @@ and the fixed mismatch draw on (`python3 model/run_model.py --params PARAMS --ra
 
 ![model spectrum](img/model_spectrum_tt_fast.png)
 
-The tone spectrum on transistors at the final settings is not here yet: those runs are open
-in `signoff/pending` (`tone_runs`).
+The same tone on transistors at tt, 16 MS/s, 1024 cycles, with the core as schematic
+(`make mod_tone CORNER=tt` on commit 060b7a2, whose tone bench ran at reltol 1e-3; README,
+"A tone on transistors", has the other corners):
+
+![tone spectrum on transistors](img/tone_spectrum_tt_fast.png)
+
+SNDR of that tone on transistors, one 1024-cycle record at each setting (source: schematic,
+the core as schematic too; a record scatters by about 2 dB; `make mod_tone CORNER=... RATE=...`,
+commit and reltol as given; the README's "A tone on transistors" has the ideal loop beside
+each):
+
+| Setting | 16 MS/s, dB | 8 MS/s, dB | Run |
+|---|---|---|---|
+| tt | 54.43 | 50.34 | 060b7a2, reltol 1e-3 |
+| tt | 53.9 | | 193cbf6, reltol 1e-4 |
+| ss_hot | 53.69 | | 060b7a2, reltol 1e-3 |
+| ss_cold | 51.24 | | ea0b3e6, reltol 1e-4 (at 1e-3 the run stopped) |
+| ff_cold | 50.12 | | 060b7a2, reltol 1e-3 |
 
 SNDR against input level from the model (`make sndr_level`, sweep notes):
 
