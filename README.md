@@ -79,7 +79,9 @@ flow routes it on the kit's standard cells.
 The run of `.ci/run` on a clean clone of commit 58f53ae with an empty HOME ended SIGNOFF PASS
 for both configurations, with every row of the specification and of the project met (the
 open items of `signoff/pending` are the project's own). It took 120 minutes on 8 cores and
-671 CPU-minutes. Its figures for the rows added since the table above:
+671 CPU-minutes. The run on a clean clone of cdb8de2 ended the same way with the same figures
+(122 minutes, 668 CPU-minutes, with three tone runs sharing the machine for its first 100
+minutes). Their figures for the rows added since the table above:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
