@@ -112,10 +112,10 @@ mod_tone_RATE --corner CORNER`. An ideal four-level loop fed with the same sine
 so these runs check that the loop shapes its noise, and are not the specification's SNDR rows,
 which come with the model.
 
-The runs at the final settings are below, each alone on a core of a machine that ran nothing
-else until the CI run of cdb8de2 began at 13:23; the 8 MS/s run, the ss_cold run at 1e-4 and the
-second tt run shared the machine with it from then on, the last two raised to nice -5 so as to
-end within signoff's 240-minute limit. Commit 060b7a2 gave the tone bench the DC
+The runs at the final settings are below, one ngspice thread each on an 8-core machine that
+also ran short diagnosis simulations (up to two at a time) during their first 35 minutes; the
+8 MS/s run, the ss_cold run at 1e-4 and the second tt run then shared the machine with the CI
+run of cdb8de2, the last two raised to nice -5 so as to end within signoff's 240-minute limit. Commit 060b7a2 gave the tone bench the DC
 benches' reltol of 1e-3 to shorten the runs (72 to 81 CPU-minutes for a 16 MS/s record
 against about 150); its ss_cold run stopped 2.3 ns after the rising edge of cycle 165, the second way to stop
 in the design failure notes, so the bench went back to the configuration's 1e-4 (e79a853), and
