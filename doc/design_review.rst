@@ -162,7 +162,8 @@ Row T1 is the simulation fault that stopped the whole-modulator runs.
        200 ps with 2 ns, the whole edge. A long step during a latch decision can fail too.
        After either failure every retry starts from the diverged iterate, so the run stops.
        Clocked benches limit their step to 0.5 ns, and every configuration sets trtol=1
-       (design failure notes).
+       (design failure notes). The tone benches keep reltol 1e-4: at 1e-3 the ss_cold tone
+       record stopped 2.3 ns after an edge even with trtol=1.
      - ``tests/test_clock_steps.py`` on the kit-free case deck ``tests/cases/clock_edge_steps.sp``
        and the step limits of the clocked benches. ``dc_fast`` at every corner,
        ``comparator_offset`` over 30 samples, and the tone runs of the README.

@@ -115,10 +115,10 @@ which come with the model.
 The runs at the final settings are below, one ngspice thread each on an 8-core machine that
 also ran short diagnosis simulations (up to two at a time) during their first 35 minutes; the
 8 MS/s run, the ss_cold run at 1e-4 and the second tt run then shared the machine with the CI
-run of cdb8de2, the last two raised to nice -5 so as to end within signoff's 240-minute limit. Commit 060b7a2 gave the tone bench the DC
-benches' reltol of 1e-3 to shorten the runs (72 to 81 CPU-minutes for a 16 MS/s record
-against about 150); its ss_cold run stopped 2.3 ns after the rising edge of cycle 165, the second way to stop
-in the design failure notes, so the bench went back to the configuration's 1e-4 (e79a853), and
+run of cdb8de2, the last two raised to nice -5 so as to end within signoff's 240-minute limit.
+Commit 060b7a2 gave the tone bench the DC benches' reltol of 1e-3 to shorten the runs (72 to
+81 CPU-minutes for a 16 MS/s record against about 150); its ss_cold run stopped 2.3 ns after
+the rising edge of cycle 165, the second way to stop in the design failure notes, so the bench went back to the configuration's 1e-4 (e79a853), and
 ss_cold and a second tt run were made at 1e-4. The circuits are the same in all of these
 commits. The figures are those that each run printed (sndr_db, idd_ma and the extremes of the
 OTA outputs yp and yn), and the ideal loop's SNDR comes from `model/ideal_loop.py --like` and
@@ -136,10 +136,11 @@ OTA outputs yp and yn), and the ideal loop's SNDR comes from `model/ideal_loop.p
 | tt, tone at bin 5 | 16 MS/s | 060b7a2, 1e-3 | 57.31 | 53.25 | 0.318 | 0.31 to 0.69 |
 | tt, tone at bin 9 | 16 MS/s | 060b7a2, 1e-3 | 52.44 | 52.08 | 0.318 | 0.32 to 0.68 |
 
-Every run that ended is within 1 dB of the ideal loop or above it, at every corner and in both
-rates, so the loop shapes its noise as designed; a 1024-cycle record scatters by about 2 dB,
-which is the size of the differences between the rows. At tt the two reltol settings gave 54.43 and 53.9 dB,
-within that scatter.
+No run that ended is more than 1.01 dB below the ideal loop (ff_cold; tt at 8 MS/s is 0.79 dB
+below, the others are above it), at every corner and in both rates, so the loop shapes its
+noise as designed; a 1024-cycle record scatters by about 2 dB, which is the size of the
+differences between the rows. At tt the two reltol settings gave 54.43 and 53.9 dB, within
+that scatter.
 
 The agreement records of the `agree` bench are 512-cycle tone records on the extracted core
 at tt, 16 MS/s. In the CI run of 58f53ae their in-band error powers were -58.44, -57.81,
