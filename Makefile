@@ -2,9 +2,18 @@
 CONFIG := signoff/zebdualrate.toml
 CORNER ?= tt
 PYTHON ?= python3
+# The machine's cores, counted once. Command benches (model, agree) start their second and
+# later simulations on spare cores, which are held back from signoff's own count, so that no
+# more simulators run than there are cores.
+CORES := $(shell nproc)
+SPARE := $(shell n=$$(( ($(CORES) - 2) / 2 )); [ $$n -gt 3 ] && n=3; [ $$n -lt 0 ] && n=0; echo $$n)
+SIGNOFF_JOBS := $(shell echo $$(( $(CORES) - $(SPARE) )))
+SPARE_DIR := $(CURDIR)/build/cores
+SIGNOFF := ZEBDUALRATE_SPARE_CORES=$(SPARE_DIR) signoff
+
 BENCHES := ota_ac ota_stb bias_start cmp_offset cmp_thresholds dac_match clocking_tb network_ac mod_dc_fast mod_dc_slow model agree
 
-.PHONY: all setup run test pytest layout signoff pending mod_tone crossings logic flow $(BENCHES) clean
+.PHONY: all setup run test pytest layout cores signoff pending mod_tone rate_change crossings logic flow $(BENCHES) clean
 .PHONY: sweep_params delay_sweep swing_runs seed_spread sndr_level noise_estimate
 
 all: run
@@ -16,13 +25,17 @@ setup:
 run: setup layout
 	signoff sim $(CONFIG) mod_dc_fast --corner tt
 
-$(BENCHES): layout
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+$(BENCHES): layout cores
+	$(SIGNOFF) sim -j $(SIGNOFF_JOBS) $(CONFIG) $@ --corner $(CORNER)
 
 # tone runs on transistors, outside CI: make mod_tone CORNER=ss_hot RATE=fast
 RATE ?= fast
 mod_tone: layout
 	signoff sim benches/tone.toml mod_tone_$(RATE) --corner $(CORNER)
+
+# RATE and the clock changed together while running, outside CI: the cycles to discard
+rate_change: layout
+	signoff sim benches/tone.toml rate_change --corner $(CORNER)
 
 CROSSINGS := ss_cold,ff_hot_low,ss_bcs_cold,ff_wcs_hot
 
@@ -67,10 +80,16 @@ pytest: setup
 layout:
 	klayout -b -r layout/core.py
 
-signoff: layout
+# one lock file a spare core, shared by every bench of the run
+cores:
+	@rm -rf $(SPARE_DIR); mkdir -p $(SPARE_DIR)
+	@n=0; while [ $$n -lt $(SPARE) ]; do : > $(SPARE_DIR)/core$$n; n=$$((n + 1)); done
+	@echo "== $(CORES) cores: signoff -j $(SIGNOFF_JOBS), $(SPARE) spare for the command benches"
+
+signoff: layout cores
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config; \
+	  echo "== signoff run $$config"; $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config; \
 	done
 
 pending:

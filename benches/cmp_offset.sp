@@ -1,9 +1,9 @@
 comparator offset, decision time and current on the ladder
 
 * The input is set by parameters, so each step of the control block reuses
-* this netlist after alterparam. The control block repeats the timing. Every
-* transient limits its step to 0.5 ns, a quarter of a clock edge at most
-* (design failure notes).
+* this netlist after alterparam. The control block repeats the timing. The
+* clock keeps a breakpoint at every edge (clock.inc), and the 2 ns step limit
+* matches the whole-modulator benches (design failure notes).
 .param tclk=62.5n tdel=20n hold=2
 .param center=0 span=48m cycles=16 overdrive=0
 
@@ -14,7 +14,8 @@ VREF vrefs 0 {vref}
 RREF vrefs vref 10
 
 * clock source and driver cell
-VCLK clks 0 PULSE(0 {vdd} {tdel-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+.param clock_period={tclk} clock_start={tdel-0.1n}
+.include clock.inc
 RCLK clks clkd 50
 XCKD clk clkd vdd 0 sg13g2_buf_4
 XCKI clkn clk vdd 0 sg13g2_inv_1
@@ -57,7 +58,7 @@ save v(vdd) v(clk) v(outp)
 let center = 0
 let span = 48e-3
 let cycles = 16
-tran 1n 1.2u 0 0.5n
+tran 1n 1.2u 0 2n
 let vh = v(vdd)[0]/2
 let tx = -1
 meas tran tx when v(outp)=$&vh rise=1 td=$&tstart
@@ -77,7 +78,7 @@ alterparam center = $&center
 alterparam span = 4m
 alterparam cycles = 20
 reset
-tran 1n 1.45u 0 0.5n
+tran 1n 1.45u 0 2n
 let vh = v(vdd)[0]/2
 let tx = -1
 meas tran tx when v(outp)=$&vh rise=1 td=$&tstart
@@ -98,7 +99,7 @@ alterparam span = 0
 alterparam overdrive = 1m
 reset
 save v(vdd) v(clk) v(outp) i(vddc)
-tran 1n 520n 0 0.5n
+tran 1n 520n 0 2n
 let vh = v(vdd)[0]/2
 let tup = tdel + 5*tclk - 1n
 let tdown = tdel + 6*tclk - 1n

@@ -1,9 +1,9 @@
 cmp_thresholds: quantizer thresholds on the real adder, ladder and clock drive
 
 * The OTA stand-in is a ramp set by parameters, so each search step reuses
-* this netlist after alterparam. The control block repeats the timing. Every
-* transient limits its step to 0.5 ns, a quarter of a clock edge at most
-* (design failure notes).
+* this netlist after alterparam. The control block repeats the timing. The
+* clock keeps a breakpoint at every edge (clock.inc), and the 2 ns step limit
+* matches the whole-modulator benches (design failure notes).
 .param tclk=62.5n tdel=20n hold=3
 .param ystart=-0.4 ystop=0.4 cycles=40
 
@@ -14,7 +14,8 @@ RREF vrefs vref 10
 XCREF vref 0 cap_cmim w=36.4u l=36.4u
 
 * clock pin with its pad and wire
-VCLK clks 0 PULSE(0 {vdd} {tdel-0.1n} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+.param clock_period={tclk} clock_start={tdel-0.1n}
+.include clock.inc
 RCLK clks clk 50
 XCPAD clk 0 cparasitic c=20f
 XCWCLK clk 0 cparasitic c=30f
@@ -77,7 +78,7 @@ save v(vdd) v(qp) v(qn) v(c0) v(c1) v(c2)
 let ystart = -0.4
 let ystop = 0.4
 let cycles = 40
-tran 1n 2.75u 0 0.5n
+tran 1n 2.75u 0 2n
 let vh = v(vdd)[0]/2
 foreach out c0 c1 c2
   let tx = -1
@@ -109,7 +110,7 @@ foreach out c0 c1 c2
   alterparam ystart = $&ystart
   alterparam ystop = $&ystop
   reset
-  tran 1n 1.75u 0 0.5n
+  tran 1n 1.75u 0 2n
   let q = v(qp) - v(qn)
   let vh = v(vdd)[0]/2
   let tfirst = tstart + tdel - tsample

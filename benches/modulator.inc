@@ -7,8 +7,9 @@ RREF vrefs vref 10
 RINP vinps vinp 100
 RINN vinns vinn 100
 
-* clock through 50 ohm, 200 ps edges, rising at k period
-VCLK clks 0 PULSE(0 {vdd} {period} 0.2n 0.2n {period/2 - 0.2n} {period})
+* clock through 50 ohm, rising at k period
+.param clock_period={period} clock_start={period}
+.include clock.inc
 RCLK clks clk 50
 * pad and bond wire on the clock pin
 XCPAD clk 0 cparasitic c=20f
@@ -24,11 +25,9 @@ CL0 dout0 0 10f
 CL1 dout1 0 10f
 CL2 dout2 0 10f
 
-* The step limit bounds the first step into a rising clock edge. ngspice drops the
-* end-of-rise breakpoint of the PULSE source at some edges and then steps 0.1 of the
-* step limit at once, which with 2 ns crosses the whole edge and stops the run
-* (design failure notes).
-.tran 1n {(settle + cycles + 1)*period + period} 0 0.5n
+* The clock keeps a breakpoint at every edge, so the step limit no longer guards the edges.
+* Above 2 ns it saves few steps (design failure notes).
+.tran 1n {(settle + cycles + 1)*period + period} 0 2n
 .save v(per) v(nset) v(ncyc) v(ninfs) v(ntone) v(vdd) v(clk) v(code) v(dout0) v(dout1) v(dout2) i(vdd) v(xdut.yp) v(xdut.yn) v(xdut.u0) v(xdut.u1) v(xdut.u2)
 + v(xdut.qp) v(xdut.qn)
 

@@ -7,7 +7,8 @@ that covers it. Rows R1 to R8 come from the first review of the plan. Rows S1 an
 cases, S1 from a second reading of the plan and S2 found while deriving the network. Rows N1 to
 N4 come from a review of the netlists as first built. N1 showed that S2 was wrong, and S2 is
 kept with its correction. Row N5 builds the re-centred coefficients that N1 and N2 left open.
-Row T1 is the simulation fault that stopped the whole-modulator runs.
+Row T1 is the simulation fault that stopped the whole-modulator runs. Rows G1 to G7 come from
+a review of the finished design at commit 8c475ec.
 
 .. list-table::
    :header-rows: 1
@@ -161,9 +162,49 @@ Row T1 is the simulation fault that stopped the whole-modulator runs.
        ngspice loses the end-of-rise breakpoint and takes 0.1 of the step limit at once,
        200 ps with 2 ns, the whole edge. A long step during a latch decision can fail too.
        After either failure every retry starts from the diverged iterate, so the run stops.
-       Clocked benches limit their step to 0.5 ns, and every configuration sets trtol=1
-       (design failure notes). The tone benches keep reltol 1e-4: at 1e-3 the ss_cold tone
+       The benches' clock is a PWL with every corner of its edges a vertex, whose breakpoints
+       ngspice keeps, with a 2 ns step limit, and every configuration sets trtol=1 (design
+       failure notes). The tone benches keep reltol 1e-4: at 1e-3 the ss_cold tone
        record stopped 2.3 ns after an edge even with trtol=1.
-     - ``tests/test_clock_steps.py`` on the kit-free case deck ``tests/cases/clock_edge_steps.sp``
-       and the step limits of the clocked benches. ``dc_fast`` at every corner,
+     - ``tests/test_clock_steps.py`` on the kit-free case decks ``tests/cases/clock_edge_steps.sp``
+       and ``clock_edge_steps_pwl.sp``, the clock and step limit of every clocked bench. ``dc_fast`` at every corner,
        ``comparator_offset`` over 30 samples, and the tone runs of the README.
+   * - G1
+     - The CI-time analysis rested on CPU figures inflated by oversubscription. ``signoff run``
+       filled every core with benches, and the ``model`` and ``agree`` benches then started two
+       and six simulators of their own in each slot, up to 16 ngspice processes on 8 cores.
+     - serious
+     - ``make`` counts the cores once. signoff gets all but a few spare ones (``-j``), and the
+       command benches start their second and later simulations only on a spare core, taken
+       through lock files that every bench of the run shares (``scripts/cores.py``). The model
+       bench runs its block runs on its own core alone, and the logic flow takes one core.
+     - ``tests/test_cores.py`` (the cap, the shared spares, the order, a failure).
+       ``scripts/cpu_profile.py`` around the clean-clone CI run of the README, which counts the
+       simulators that ran at once and gives the CPU table.
+   * - G2
+     - The agreement's tone phases 0, 90, 180 and 270 degrees are two mirrored pairs (the ideal
+       loop gives -60.19, -55.62, -60.19 and -55.62 dB for them), so four records carry about
+       two records' worth of information.
+     - moderate
+     - The transistor records take 0, 45, 90 and 135 degrees.
+     - ``agree`` in CI, whose figures name each record's phase.
+   * - G3
+     - The README inferred from single 1024-cycle records, each within about 1 dB of one
+       ideal-loop record, that the loop shapes its noise as designed. Two single records differ
+       with a sigma of about 2.8 dB, so that comparison could not fail.
+     - moderate
+     - The claim is dropped. The tone runs are given as what they are, single records that
+       ended at every corner, and the noise shaping rests on the model's power means and on the
+       agreement row, which compares power means of transistor and model records.
+     - The README's tone section. ``agree`` in CI.
+   * - G5
+     - RATE switched from 1 to 0 at cycle 20 with the clock left at 16 MHz (half-scale DC input,
+       tt, schematic core) gave five full-scale codes at once, with YP at -13 mV and YN at
+       1.05 V, and then 13 codes of 2 before the output tracked again, likely from the stale
+       charge on the slow bank's floating plates.
+     - minor
+     - The legal change, RATE and the clock switched together, is run at tt, and the datasheet
+       gives the cycles to discard after it. Holding the unused bank's plates at a defined level
+       was not tried.
+     - ``make rate_change`` (``benches/rate_change.sp``, ``scripts/rate_change.py``), recorded in
+       the datasheet.

@@ -17,7 +17,7 @@ flow_settings=(
   DESIGN_CONFIG="$root/flow/config.mk"
   WORK_HOME="$work"
   FLOW_VARIANT=base
-  NUM_CORES=2
+  NUM_CORES=1
 )
 results=$work/results/$platform/$design/base
 logs=$work/logs/$platform/$design/base

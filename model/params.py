@@ -8,12 +8,14 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from scripts.cores import run_in_order  # noqa: E402
+
 BENCHES = ROOT / "benches"
 DECKS = BENCHES / "model"
 
@@ -316,11 +318,8 @@ def rate_parameters(rate):
 
 
 def jobs():
-    """Every block run as (name, deck, parameters).
-
-    The three long runs come first, so that two workers end at about the same time.
-    """
-    listed = [(f"mod_short_{rate}", DECKS / f"mod_short_{rate}.sp", {}) for rate in ("fast", "slow")]
+    """Every block run as (name, deck, parameters), the long ones first."""
+    listed = [(f"mod_short_{rate}", DECKS / f"mod_short_{rate}.sp", {}) for rate in ("slow", "fast")]
     listed.append(("thresholds", BENCHES / "cmp_thresholds.sp", {}))
     for rate in RATES:
         listed.append((f"ota_{rate}", DECKS / "ota_gain.sp", rate_parameters(rate)))
@@ -368,30 +367,22 @@ def evaluate(name, folder, log_text):
     raise ExtractionError(f"no evaluation for run {name}")
 
 
-def run_blocks(workdir, header, netlist, workers):
-    """All block runs, at most workers at a time. Returns their results and CPU seconds."""
-    def one(job):
-        name, deck, parameters = job
-        text = assemble_deck(deck, header, netlist, parameters)
-        log_text, seconds = run_ngspice(workdir / name, name, text)
-        return evaluate(name, workdir / name, log_text), seconds
+def block_tasks(workdir, header, netlist):
+    """{name: callable} of every block run, each returning its results and CPU seconds."""
+    def task(name, deck, parameters):
+        def run():
+            text = assemble_deck(deck, header, netlist, parameters)
+            log_text, seconds = run_ngspice(workdir / name, name, text)
+            return evaluate(name, workdir / name, log_text), seconds
+        return run
 
-    results, costs, errors = {}, {}, []
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(one, job): job[0] for job in jobs()}
-        for future, name in futures.items():
-            if future.cancelled():
-                continue
-            try:
-                results[name], costs[name] = future.result()
-            except ExtractionError as error:
-                # the runs not started yet are dropped, the running ones finish
-                errors.append(str(error))
-                for other in futures:
-                    other.cancel()
-    if errors:
-        raise ExtractionError("; ".join(errors))
-    return results, costs
+    return {name: task(name, deck, parameters) for name, deck, parameters in jobs()}
+
+
+def run_blocks(workdir, header, netlist, most):
+    """All block runs, at most `most` at a time on the cores that scripts/cores.py hands out."""
+    done = run_in_order(block_tasks(workdir, header, netlist), most)
+    return {name: result for name, (result, _) in done.items()}, {name: seconds for name, (_, seconds) in done.items()}
 
 
 # the parameter file
@@ -518,7 +509,7 @@ def environment(name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, at most")
     parser.add_argument("--no-model", action="store_true", help="write params.json and stop")
     args = parser.parse_args(argv)
     if args.jobs < 1:

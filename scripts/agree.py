@@ -1,24 +1,25 @@
 #!/usr/bin/env python3
 """In-band error power of the loop model against the transistors, 512 cycles at 16 MS/s.
 
-Runs as signoff's command bench agree: four transistor records with the tone a quarter
-period apart, one ngspice thread each, and 64 model records with the parameters that the
-block runs give at the same corner. Noise is off on both sides and the model draws no
+Runs as signoff's command bench agree: four transistor records with the tone at 0, 45, 90
+and 135 degrees (no two of them mirror images, whose error powers would be equal), and 64
+model records with the parameters that the block runs give at the same corner. Noise is off on both sides and the model draws no
 mismatch, because the transistor records have neither.
 """
 
 import argparse
+import json
 import math
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.ideal_loop import band_fifth_bin  # noqa: E402
-from model.params import ExtractionError, assemble_deck, run_ngspice  # noqa: E402
+from model.params import ExtractionError, assemble_deck, block_tasks, parameter_file, run_ngspice  # noqa: E402
+from scripts.cores import run_in_order  # noqa: E402
 from scripts.decode import RecordError  # noqa: E402
 from scripts.sndr import SpectrumError, analyse_record  # noqa: E402
 
@@ -27,7 +28,7 @@ TONE_DECK = ROOT / "benches" / "model" / "tone_512.sp"
 SETTLE = 64
 CYCLES = 512
 INPUT_FS = 0.5
-TRANSISTOR_PHASES = (0, 90, 180, 270)
+TRANSISTOR_PHASES = (0, 45, 90, 135)
 MODEL_RECORDS = 64
 
 
@@ -42,25 +43,6 @@ def error_power(record):
     except (OSError, RecordError, SpectrumError) as error:
         raise AgreeError(f"{record}: {error}") from error
     return 10 ** (result["inband_error_db"] / 10)
-
-
-def start_parameters(workdir):
-    """Block runs of the model bench at this corner, writing params.json, one ngspice thread."""
-    folder = workdir / "parameters"
-    folder.mkdir(parents=True, exist_ok=True)
-    log = open(folder / "params.log", "w")
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    process = subprocess.Popen([sys.executable, str(ROOT / "model" / "params.py"), "--jobs", "1", "--no-model"],
-                               cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    return folder, log, process
-
-
-def finish_parameters(folder, log, process):
-    code = process.wait()
-    log.close()
-    if code != 0 or not (folder / "params.json").is_file():
-        raise AgreeError(f"the block runs for the model's parameters failed (exit {code}); see {folder / 'params.log'}")
-    return folder / "params.json"
 
 
 def run_model(workdir, parameters):
@@ -79,21 +61,33 @@ def run_model(workdir, parameters):
     return [error_power(record) for record in records]
 
 
-def run_transistors(workdir):
-    """Error power of each transistor record, one ngspice thread each, all at once."""
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+def transistor_tasks(workdir, header, netlist):
+    """{name: callable} of the transistor records, each returning its error power."""
+    def task(phase):
+        def run():
+            folder = workdir / f"transistor_{phase}"
+            run_ngspice(folder, "tone", assemble_deck(TONE_DECK, header, netlist, {"phase": phase}))
+            return error_power(folder / "dout.txt")
+        return run
 
-    def one(phase):
-        folder = workdir / f"transistor_{phase}"
-        run_ngspice(folder, "tone", assemble_deck(TONE_DECK, header, netlist, {"phase": phase}))
-        return error_power(folder / "dout.txt")
+    return {f"transistor_{phase}": task(phase) for phase in TRANSISTOR_PHASES}
 
-    with ThreadPoolExecutor(max_workers=len(TRANSISTOR_PHASES)) as pool:
-        futures = [pool.submit(one, phase) for phase in TRANSISTOR_PHASES]
-        try:
-            return [future.result() for future in futures]
-        except ExtractionError as error:
-            raise AgreeError(str(error)) from error
+
+def run_simulations(workdir):
+    """The transistor records and the block runs for the model's parameters, longest first."""
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    folder = workdir / "parameters"
+    blocks = block_tasks(folder, header, netlist)
+    tasks = transistor_tasks(workdir, header, netlist) | blocks
+    try:
+        done = run_in_order(tasks, len(tasks))
+        results = {name: done[name][0] for name in blocks}
+        parameters = parameter_file(results, os.environ["SIGNOFF_CORNER"], netlist, float(os.environ["SIGNOFF_VREF"]))
+    except ExtractionError as error:
+        raise AgreeError(str(error)) from error
+    path = folder / "params.json"
+    path.write_text(json.dumps(parameters, indent=2) + "\n")
+    return [done[f"transistor_{phase}"] for phase in TRANSISTOR_PHASES], path
 
 
 def power_db(powers):
@@ -106,9 +100,8 @@ def main(argv=None):
     workdir = Path(os.environ.get("SIGNOFF_DIR", "build/agree")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     try:
-        parameters = start_parameters(workdir)
-        transistor = run_transistors(workdir)
-        model = run_model(workdir, finish_parameters(*parameters))
+        transistor, parameters = run_simulations(workdir)
+        model = run_model(workdir, parameters)
     except AgreeError as error:
         print(f"agree: {error}", file=sys.stderr)
         return 1

@@ -29,7 +29,8 @@ The whole-modulator runs, the tone runs and one comparator mismatch sample stopp
 Three attempts in the first cut (2 pF of VREF decoupling, a clock pin load, latch start states)
 and many solver options only moved the stop. The cause is in how ngspice steps into some clock
 edges and in how it retries a failed step. The fix is a step limit of 0.5 ns in every clocked
-transient bench and a tighter truncation-error control in every configuration.
+transient bench, since replaced by a clock that keeps its breakpoints, and a tighter
+truncation-error control in every configuration.
 
 **What happens.** A PULSE source sets a breakpoint at the start of each edge, and ngspice then
 limits the first step after it to 0.1 of the smaller of the step before and the time to the
@@ -62,8 +63,21 @@ which is why it named vref, vinp, clk or clkd.
 into any edge is at most 50 ps, a quarter of the edge, about the size of the steps the error
 control takes inside normal edges. `tests/test_clock_steps.py` runs the case deck and checks
 that the first step into every edge stays at or under a quarter of the rise at 16 and 8 MS/s
-with that limit, that the 2 ns limit still crosses whole rising edges, and that each clocked
-bench keeps its limit at 0.5 ns or less.
+with that limit and that the 2 ns limit still crosses whole rising edges. This part was
+replaced by the clock below.
+
+**Fix, revised: a clock that keeps its breakpoints.** The 0.5 ns limit forced about 120 steps
+into every 16 MS/s period, wherever nothing switched. The benches now take their clock from
+`benches/clock.inc`, a PWL source with every corner of every edge an explicit vertex, written by
+`scripts/clock_pwl.py` for the longest bench. ngspice keeps a breakpoint at each vertex, so the
+first step into every edge is 20 ps whatever the limit. The case deck
+`tests/cases/clock_edge_steps_pwl.sp` shows it for 300 edges at 16 and 8 MS/s with a 2 ns limit,
+where the PULSE clock still crosses whole rising edges. A PWL with a repeat (`r=0`) loses the
+breakpoints as PULSE does (89 of 1088 rising edges with a 200 ps first step), so the vertices are
+written out. On a 42-cycle copy of mod_dc_fast at tt (extracted core) the PWL clock with the old
+0.5 ns limit took the same 42 091 Newton iterations as the PULSE clock (41 953). A 2 ns limit cut
+them to 35 071, and 5 ns and 20 ns to 33 591 and 33 327, so the benches take 2 ns. Every Newton
+iteration costs about the same, so the run time follows.
 
 **A second way to stop, and the second part of the fix.** The step limit does not cover a
 Newton failure that starts inside the decision window, and since ngspice never recovers from a
