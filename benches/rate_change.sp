@@ -54,7 +54,7 @@ echo "zebdualrate rate change record" > rate_change.txt
 echo "fast $&fast" >> rate_change.txt
 let k = 0
 while k lt cycles
-  if k le fast
+  if k lt fast
     let tk = (k + 1)*per + 0.9*per
     let pk = per
   else

@@ -29,18 +29,21 @@ def read(text):
     for words in lines[2:-1]:
         if len(words) != 5:
             raise RecordError(f"garbled line: {' '.join(words)}")
-        index, period, ones, yp, yn = (float(word) for word in words)
+        try:
+            index, period, ones, yp, yn = (float(word) for word in words)
+        except ValueError:
+            raise RecordError(f"garbled line: {' '.join(words)}") from None
         cycles.append((int(index), period, int(ones), yp, yn))
     if [cycle[0] for cycle in cycles] != list(range(len(cycles))):
         raise RecordError("cycles are missing or out of order")
-    if len(cycles) < fast + 1 + 2 * STEADY_CYCLES:
+    if len(cycles) < fast + 2 * STEADY_CYCLES:
         raise RecordError(f"{len(cycles)} cycles leave too few slow ones after cycle {fast}")
     return fast, cycles
 
 
 def discard(fast, cycles):
-    """Slow cycles after the change until the OTA output stays within its settled envelope."""
-    slow = cycles[fast + 1:]
+    """Slow cycles, from the first one, until the OTA output stays within its settled envelope."""
+    slow = cycles[fast:]
     output = [yp - yn for _, _, _, yp, yn in slow]
     steady = output[-STEADY_CYCLES:]
     span = max(steady) - min(steady)
