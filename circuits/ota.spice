@@ -28,15 +28,16 @@ XM7 OUTP IB VDD VDD sg13_lv_pmos w=32u l=0.5u ng=16 ; 4 IB
 XM8 OUTN IB VDD VDD sg13_lv_pmos w=32u l=0.5u ng=16 ; matches XM7
 
 * Miller compensation
-XRZP D1 ZP VSS rppd w=1u l=15.5u b=0 ; 4k, zero near 100 MHz at 16 MS/s
-XRZN D2 ZN VSS rppd w=1u l=15.5u b=0 ; matches XRZP
+* Every rppd below is bent, with l the length of one stripe as drawn.
+XRZP D1 ZP VSS rppd w=1u l=6.705u b=1 ps=1u ; 4k, zero near 100 MHz at 16 MS/s
+XRZN D2 ZN VSS rppd w=1u l=6.705u b=1 ps=1u ; matches XRZP
 XCCP ZP OUTP cap_cmim w=18u l=18u ; 0.49 pF sets the unity-gain frequency with gm of XM1
 XCCN ZN OUTN cap_cmim w=18u l=18u ; matches XCCP
 
 * common-mode sense, 2:1 divider
-XRSP OUTP CMS VSS rppd w=0.5u l=780u b=0 ; 400k, light next to the 60k adder load
-XRSN OUTN CMS VSS rppd w=0.5u l=780u b=0 ; matches XRSP
-XRSB CMS VSS VSS rppd w=0.5u l=390u b=0 ; 200k, half of the two upper legs in parallel
+XRSP OUTP CMS VSS rppd w=0.5u l=128.71u b=5 ps=1u ; 400k, light next to the 60k adder load
+XRSN OUTN CMS VSS rppd w=0.5u l=128.71u b=5 ps=1u ; matches XRSP
+XRSB CMS VSS VSS rppd w=0.5u l=96.34u b=3 ps=1u ; 200k, half of the two upper legs in parallel
 XCSP OUTP CMS cap_cmim w=6u l=6u ; 54 fF keeps the divider flat past the CM crossover
 XCSN OUTN CMS cap_cmim w=6u l=6u ; matches XCSP
 * CMS also carries the XMC1 gate and 93 fF of rppd ends (37 fF each from XRSP and XRSN,
@@ -44,8 +45,8 @@ XCSN OUTN CMS cap_cmim w=6u l=6u ; matches XCSP
 XCSB CMS VSS cap_cmim w=7u l=7u ; 74 fF
 
 * VREF/2
-XRH1 VREF HALF VSS rppd w=0.5u l=980u b=0 ; 500k, 0.5 uA from VREF
-XRH2 HALF VSS VSS rppd w=0.5u l=980u b=0 ; matches XRH1
+XRH1 VREF HALF VSS rppd w=0.5u l=121.145u b=7 ps=1u ; 500k, 0.5 uA from VREF
+XRH2 HALF VSS VSS rppd w=0.5u l=121.145u b=7 ps=1u ; matches XRH1
 XCH HALF VSS cap_cmim w=20u l=20u ; 0.6 pF, filters VREF noise at 1 MHz
 
 * CMFB amplifier, PMOS pair at 0.25 V driving the first-stage loads

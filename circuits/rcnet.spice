@@ -6,22 +6,23 @@
 
 * Input resistors, n2 R = 89.9k as three 269.7k units like the DAC legs. n2 = 4.497 puts
 * a2' = (3 + Cp/C)/n2 of the two rates either side of 0.707 with node a's Cp counted.
-XRIGP1 VINP GP VSS rppd w=1u l=1049.41u b=0
-XRIGP2 VINP GP VSS rppd w=1u l=1049.41u b=0
-XRIGP3 VINP GP VSS rppd w=1u l=1049.41u b=0
-XRIAP1 VINP AP VSS rppd w=1u l=1049.41u b=0
-XRIAP2 VINP AP VSS rppd w=1u l=1049.41u b=0
-XRIAP3 VINP AP VSS rppd w=1u l=1049.41u b=0
-XRIGN1 VINN GN VSS rppd w=1u l=1049.41u b=0
-XRIGN2 VINN GN VSS rppd w=1u l=1049.41u b=0
-XRIGN3 VINN GN VSS rppd w=1u l=1049.41u b=0
-XRIAN1 VINN AN VSS rppd w=1u l=1049.41u b=0
-XRIAN2 VINN AN VSS rppd w=1u l=1049.41u b=0
-XRIAN3 VINN AN VSS rppd w=1u l=1049.41u b=0
+* Each unit is drawn as one rppd bent into 8 stripes, which the model counts as 1049.41u.
+XRIGP1 VINP GP VSS rppd w=1u l=129.35u b=7 ps=1u
+XRIGP2 VINP GP VSS rppd w=1u l=129.35u b=7 ps=1u
+XRIGP3 VINP GP VSS rppd w=1u l=129.35u b=7 ps=1u
+XRIAP1 VINP AP VSS rppd w=1u l=129.35u b=7 ps=1u
+XRIAP2 VINP AP VSS rppd w=1u l=129.35u b=7 ps=1u
+XRIAP3 VINP AP VSS rppd w=1u l=129.35u b=7 ps=1u
+XRIGN1 VINN GN VSS rppd w=1u l=129.35u b=7 ps=1u
+XRIGN2 VINN GN VSS rppd w=1u l=129.35u b=7 ps=1u
+XRIGN3 VINN GN VSS rppd w=1u l=129.35u b=7 ps=1u
+XRIAN1 VINN AN VSS rppd w=1u l=129.35u b=7 ps=1u
+XRIAN2 VINN AN VSS rppd w=1u l=129.35u b=7 ps=1u
+XRIAN3 VINN AN VSS rppd w=1u l=129.35u b=7 ps=1u
 
 * Shunt between the inner nodes, 2 k R = 35.4k, k = 0.886 for a1' = 0.350 at n2 = 4.497.
-* With the DAC legs on node a it makes n1 R to the differential ground.
-XRSH AP AN VSS rppd w=1u l=137.575u b=0
+* With the DAC legs on node a it makes n1 R to the differential ground. Two stripes, 137.58u.
+XRSH AP AN VSS rppd w=1u l=67.745u b=1 ps=1u
 
 * integrating capacitors, P side
 XC1P GP AP VSS RSL T0 T1 T2 capbank

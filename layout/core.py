@@ -31,15 +31,16 @@ MOS = {
     "XMC4": ("nmos", 4, 2.0, 1),
     "SWITCH": ("nmos", 20, 0.13, 4),
 }
-# rppd: width, total length, straight segments in series
+# rppd: width, stripe length, bends (odd, so that both ends lie at the near side)
 RES = {
-    "XRI": (1.0, 1049.41, 8),
-    "XRSH": (1.0, 137.575, 2),
-    "XRZ": (1.0, 15.5, 2),
-    "XRS": (0.5, 780.0, 6),
-    "XRSB": (0.5, 390.0, 4),
-    "XRH": (0.5, 980.0, 8),
+    "XRI": (1.0, 129.35, 7),
+    "XRSH": (1.0, 67.745, 1),
+    "XRZ": (1.0, 6.705, 1),
+    "XRS": (0.5, 128.71, 5),
+    "XRSB": (0.5, 96.34, 3),
+    "XRH": (0.5, 121.145, 7),
 }
+STRIPE_SPACE = 1.0
 # cap_cmim sides
 CAP = {"UNIT": 11.36, "XCC": 18.0, "XCS": 6.0, "XCSB": 7.0, "XCH": 20.0}
 
@@ -193,37 +194,24 @@ def mos_row(entries, x, y, up, channel, stub):
     return x
 
 
-def segment_lengths(key):
-    """Segments on the 5 nm grid; the last one takes the remainder, so the sum is exactly the schematic's l."""
-    w, total, segments = RES[key]
-    base = round(total * 1000) // segments // 5 * 5
-    return [base / 1000] * (segments - 1) + [(round(total * 1000) - base * (segments - 1)) / 1000]
-
-
-# rppd units of straight segments in series, joined by Metal1 at alternate ends.
-# Both ends of a unit lie at its near end, next to its channel.
+# rppd units, each one PCell bent into stripes, with both ends at the near side next to the channel
 def resistor(key, x, y, ends, channel, stub, up=False):
-    w = RES[key][0]
-    lengths = segment_lengths(key)
-    segments, pitch = len(lengths), w + 1.0
+    w, length, bends = RES[key]
+    pitch = w + STRIPE_SPACE
     sign = -1 if up else 1
-    trans = (lambda px, py: pya.DTrans(pya.DTrans.M0, px, py)) if up else (lambda px, py: pya.DTrans(px, py))
-    for index, length in enumerate(lengths):
-        pcell("rppd", {"w": f"{w:g}u", "l": f"{length:g}u", "b": 0}, trans(x + index * pitch, y))
+    trans = pya.DTrans(pya.DTrans.M0, x, y) if up else pya.DTrans(x, y)
+    pcell("rppd", {"w": f"{w:g}u", "l": f"{length:g}u", "b": bends, "ps": f"{STRIPE_SPACE:g}u"}, trans)
     near = y - sign * 0.28
-    for index in range(segments - 1):
-        ends_y = [near] * 2 if index % 2 else [y + sign * (length + 0.28) for length in lengths[index:index + 2]]
-        rect("Metal1", x + index * pitch + 0.02, min(ends_y) - 0.15, x + (index + 1) * pitch + w - 0.02, max(ends_y) + 0.15)
-    for index, net in ((0, ends[0]), (segments - 1, ends[1])):
+    for index, net in ((0, ends[0]), (bends, ends[1])):
         px = x + index * pitch + w / 2
         stack(px, near, "Metal1", stub)
         channel.pin(net, px, near, stub)
-    return x + segments * pitch
+    return x + (bends + 1) * pitch
 
 
 def dummy_stripe(key, x, y, channel):
     """A stripe like its neighbours, with both ends on VSS."""
-    w, length = RES[key][0], segment_lengths(key)[0]
+    w, length = RES[key][:2]
     pcell("rppd", {"w": f"{w:g}u", "l": f"{length:g}u", "b": 0}, pya.DTrans(x, y))
     px, near, far = x + w / 2, y - 0.28, y + length + 0.28
     stack(px, far, "Metal1", "Metal2")
@@ -363,7 +351,7 @@ ptap_top = tap_strip("ptap1", X0, XA + COLS * UNIT_PITCH, ptap_y, "VSS")
 
 # ---------------------------------------------------------------- OTA NMOS, faced up onto channel 2
 nmos_finger = max(w / ng for model, w, l, ng in MOS.values() if model == "nmos")
-nrow_y = ptap_top + 1.0 + max(RES["XRZ"][1] / RES["XRZ"][2] + 0.85, nmos_finger + 0.67)
+nrow_y = ptap_top + 1.0 + max(RES["XRZ"][1] + 0.85, nmos_finger + 0.67)
 ch2 = Channel(nrow_y + 1.44 + 1.0, ["YP", "ZP", "D1", "S1", "GN", "VSS", "CMC", "SC1", "VCN", "CMS", "IB", "TAIL",
                                      "VDD", "CTAIL", "HALF", "CD2", "GP", "S2", "D2", "ZN", "YN"])
 NMOS_ROW = [

@@ -71,19 +71,28 @@ RPPD_HEAD = 35.0            # ohm um at each end
 RPPD_HEAD_LENGTH = 0.86     # um
 RPPD_AREA_CAP = 90e-18      # F per um^2
 RPPD_PERIMETER_CAP = 25e-18  # F per um
+RPPD_KAPPA = 1.85           # squares of a bend's corner, as 2/kappa
+RPPD_SPACE = 0.18           # um between stripes, the subcircuit's default
 MIM_AREA_CAP = 1.5e-15      # F per um^2
 MIM_PERIMETER_CAP = 40e-18  # F per um
 
 
-def rppd_resistance(w, l):
-    """Resistance of an unbent rppd, w and l in um."""
-    return RPPD_SHEET * l / (w + RPPD_WIDTH_GROWTH) + 2 * RPPD_HEAD / w
+def rppd_model_length(w, l, bends=0, space=RPPD_SPACE):
+    """Length in um that the rppd subcircuit simulates for b bends of stripes l long."""
+    return (bends + 1) * l + (2 / RPPD_KAPPA * (w + RPPD_WIDTH_GROWTH / 2) + space) * bends
 
 
-def rppd_end_capacitance(w, l):
-    """Capacitance to the substrate at each end of an unbent rppd, w and l in um."""
-    area = 0.5 * (l + RPPD_HEAD_LENGTH) * w
-    perimeter = l + RPPD_HEAD_LENGTH + w
+def rppd_resistance(w, l, bends=0, space=RPPD_SPACE):
+    """Resistance of an rppd, w and the stripe length l in um."""
+    length = rppd_model_length(w, l, bends, space)
+    return RPPD_SHEET * length / (w + RPPD_WIDTH_GROWTH) + 2 * RPPD_HEAD / w
+
+
+def rppd_end_capacitance(w, l, bends=0, space=RPPD_SPACE):
+    """Capacitance to the substrate at each end of an rppd, w and the stripe length l in um."""
+    length = rppd_model_length(w, l, bends, space)
+    area = 0.5 * (length + RPPD_HEAD_LENGTH) * w
+    perimeter = length + RPPD_HEAD_LENGTH + w
     return RPPD_AREA_CAP * area + RPPD_PERIMETER_CAP * perimeter
 
 
@@ -107,6 +116,11 @@ def _devices(text):
         values = dict(re.findall(r"(\w+)=([\d.]+)u?", params))
         found[name] = (nodes.split(), model, {key: float(value) for key, value in values.items()})
     return found
+
+
+def _shape(params):
+    """w, l, bends and stripe space of an rppd instance."""
+    return params["w"], params["l"], params.get("b", 0), params.get("ps", RPPD_SPACE)
 
 
 def _subckt(text, name):
@@ -206,8 +220,8 @@ def netlist_network(rcnet_text, dac_text, period=62.5e-9, base_units=16):
     shunts = [d for d in net.values() if d[1] == "rppd" and sorted(d[0][:2]) == ["AN", "AP"]]
     if not inputs_a or not inputs_g or len(shunts) != 1:
         raise ValueError("rcnet: input legs or the inner shunt not found")
-    input_a = parallel([rppd_resistance(p["w"], p["l"]) for _, _, p in inputs_a])
-    input_g = parallel([rppd_resistance(p["w"], p["l"]) for _, _, p in inputs_g])
+    input_a = parallel([rppd_resistance(*_shape(p)) for _, _, p in inputs_a])
+    input_g = parallel([rppd_resistance(*_shape(p)) for _, _, p in inputs_g])
     shunt = shunts[0][2]
 
     # every dacleg puts one of its two resistors on each node it serves
@@ -218,23 +232,23 @@ def netlist_network(rcnet_text, dac_text, period=62.5e-9, base_units=16):
     legs_g = len(re.findall(r"^X\w+ .* GP GN VSS dacleg", dac, re.M))
     if not legs_a or not legs_g:
         raise ValueError("dac: no legs on the network nodes")
-    dac_a = rppd_resistance(unit["w"], unit["l"]) / legs_a
-    dac_g = rppd_resistance(unit["w"], unit["l"]) / legs_g
+    dac_a = rppd_resistance(*_shape(unit)) / legs_a
+    dac_g = rppd_resistance(*_shape(unit)) / legs_g
 
     cu = mim_capacitance(units["XCT0"][2]["w"], units["XCT0"][2]["l"])
     capacitance = base_units * cu
     resistance = period / capacitance
 
-    ends = sum(rppd_end_capacitance(p["w"], p["l"]) for _, _, p in inputs_a)
-    ends += legs_a * rppd_end_capacitance(unit["w"], unit["l"])
-    ends += rppd_end_capacitance(shunt["w"], shunt["l"])
+    ends = sum(rppd_end_capacitance(*_shape(p)) for _, _, p in inputs_a)
+    ends += legs_a * rppd_end_capacitance(*_shape(unit))
+    ends += rppd_end_capacitance(*_shape(shunt))
     return {
         "input_g": input_g,
         "input_a": input_a,
         "dac_g": dac_g,
         "dac_a": dac_a,
         # the shunt runs between the two a nodes, so half of it goes to the differential ground
-        "shunt": rppd_resistance(shunt["w"], shunt["l"]) / 2,
+        "shunt": rppd_resistance(*_shape(shunt)) / 2,
         "capacitance": capacitance,
         "resistance": resistance,
         "node_a_ends": ends,

@@ -98,6 +98,16 @@ def test_adder_netlist_matches_the_design():
     assert unit["XRREF"][2]["l"] == unit["XRSS"][2]["l"] == design["direct_unit_length"]
 
 
+def test_bent_units_simulate_the_design_lengths():
+    design = network.design()
+    net = network._devices(network._subckt((ROOT / "circuits" / "rcnet.spice").read_text(), "rcnet"))
+    unit = network._shape(net["XRIGP1"][2])
+    shunt = network._shape(net["XRSH"][2])
+    assert unit[2] == 7 and shunt[2] == 1
+    assert network.rppd_model_length(*unit) == pytest.approx(design["unit_length"], abs=0.01)
+    assert network.rppd_model_length(*shunt) == pytest.approx(design["shunt_length"], abs=0.01)
+
+
 def _netlist(rcnet=None):
     rcnet = rcnet if rcnet is not None else (ROOT / "circuits" / "rcnet.spice").read_text()
     return network.netlist_network(rcnet, (ROOT / "circuits" / "dac.spice").read_text())
@@ -120,10 +130,10 @@ def test_netlist_matches_the_derivation():
 
 
 def test_netlist_check_catches_the_shunt_without_the_dac_leg():
-    # sized from a1' = (1/n2 + 1/k)/n2 at n2 = 4.497: 2kR = 29.6k
+    # sized from a1' = (1/n2 + 1/k)/n2 at n2 = 4.497: 2kR = 29.6k, 114.89 um bent once
     text = (ROOT / "circuits" / "rcnet.spice").read_text()
-    assert "l=137.575u" in text
-    values = _netlist(text.replace("l=137.575u", "l=114.89u"))
+    assert "l=67.745u" in text
+    values = _netlist(text.replace("l=67.745u", "l=56.4u"))
     assert network.netlist_coefficients(values, parasitic_capacitance=0.0)[0] == pytest.approx(0.399, abs=2e-3)
     with pytest.raises(AssertionError):
         _check_netlist(values)
