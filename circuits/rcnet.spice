@@ -58,7 +58,7 @@ XS2 LO L2 VSS T2 VSS swcap
 
 * Bank switch: 20u/0.13u gives about 70 ohm at ss, -40 C, 1.08 V, so R_on C stays
 * under 0.3 ns for a whole 3.9p bank. Kept the same for every unit to avoid a
-* code-dependent zero.
+* code-dependent zero. One finger, because the gate is static.
 .subckt swcap A B VSS G SUB
-XM A G B SUB sg13_lv_nmos w=20u l=0.13u ng=4
+XM A G B SUB sg13_lv_nmos w=20u l=0.13u ng=1
 .ends swcap

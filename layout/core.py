@@ -15,21 +15,21 @@ PNG = "doc/img/core_layout.png"
 # Device sizes in um, as in circuits/ota.spice and circuits/rcnet.spice. Matched partners
 # (XM2, XM4, XM4C, XM6, XM8, XMC2) take their partner's entry, and every bank switch is SWITCH.
 MOS = {
-    "XMB": ("pmos", 8, 0.5, 4),
-    "XMT": ("pmos", 16, 0.5, 8),
-    "XM1": ("pmos", 80, 0.7, 16),
-    "XM3": ("nmos", 16, 1.0, 4),
-    "XM3C": ("nmos", 16, 0.5, 4),
-    "XMBP": ("pmos", 4, 0.5, 2),
+    "XMB": ("pmos", 8, 0.5, 1),
+    "XMT": ("pmos", 16, 0.5, 2),
+    "XM1": ("pmos", 80, 0.7, 8),
+    "XM3": ("nmos", 16, 1.0, 2),
+    "XM3C": ("nmos", 16, 0.5, 2),
+    "XMBP": ("pmos", 4, 0.5, 1),
     "XMBN": ("nmos", 1, 1.0, 1),
-    "XM5": ("nmos", 16, 1.0, 4),
-    "XM7": ("pmos", 32, 0.5, 16),
-    "XMCT": ("pmos", 8, 0.5, 4),
-    "XMC1": ("pmos", 12, 0.3, 4),
-    "XMC3": ("nmos", 8, 1.0, 2),
-    "XMC3C": ("nmos", 8, 0.5, 2),
+    "XM5": ("nmos", 16, 1.0, 2),
+    "XM7": ("pmos", 32, 0.5, 4),
+    "XMCT": ("pmos", 8, 0.5, 1),
+    "XMC1": ("pmos", 12, 0.3, 2),
+    "XMC3": ("nmos", 8, 1.0, 1),
+    "XMC3C": ("nmos", 8, 0.5, 1),
     "XMC4": ("nmos", 4, 2.0, 1),
-    "SWITCH": ("nmos", 20, 0.13, 4),
+    "SWITCH": ("nmos", 20, 0.13, 1),
 }
 # rppd: width, stripe length, bends (odd, so that both ends lie at the near side)
 RES = {
@@ -168,11 +168,15 @@ def mos(model, w, l, ng, x, y, up=False):
     rect("Cont", gate_x - 0.08, -1.31, gate_x + 0.08, -1.15, holder)
     rect("Metal1", gate_x - 0.15, -1.39, gate_x + 0.15, -1.07, holder)
 
-    drain_x = next(dx for dx in drains if dx >= sources[0] + 0.7)
+    # The drain stub keeps clear of the source stub. On a short single finger the drain bar
+    # runs on to the right of the device to reach it.
+    drain_x = next((dx for dx in drains if dx >= sources[0] + 0.7), sources[0] + 0.7)
+    if drain_x > drains[-1]:
+        rect("Metal1", drains[-1], finger + 0.30, drain_x + 0.25, finger + 0.62, holder)
     pins = {"D": (drain_x, finger + 0.46), "G": (gate_x, -1.23), "S": (sources[0], -0.46)}
     trans = pya.DTrans(pya.DTrans.M0, x, y) if up else pya.DTrans(x, y)
     top.insert(pya.DCellInstArray(holder.cell_index(), trans))
-    width = stripes[-1] + 0.15
+    width = max(stripes[-1] + 0.15, drain_x + 0.25)
     return {key: trans * pya.DPoint(*point) for key, point in pins.items()}, width
 
 
@@ -350,7 +354,7 @@ ptap_y = switch_y + w / ng + 0.67 + 1.0
 ptap_top = tap_strip("ptap1", X0, XA + COLS * UNIT_PITCH, ptap_y, "VSS")
 
 # ---------------------------------------------------------------- OTA NMOS, faced up onto channel 2
-nmos_finger = max(w / ng for model, w, l, ng in MOS.values() if model == "nmos")
+nmos_finger = max(w / ng for key, (model, w, l, ng) in MOS.items() if model == "nmos" and key != "SWITCH")
 nrow_y = ptap_top + 1.0 + max(RES["XRZ"][1] + 0.85, nmos_finger + 0.67)
 ch2 = Channel(nrow_y + 1.44 + 1.0, ["YP", "ZP", "D1", "S1", "GN", "VSS", "CMC", "SC1", "VCN", "CMS", "IB", "TAIL",
                                      "VDD", "CTAIL", "HALF", "CD2", "GP", "S2", "D2", "ZN", "YN"])
