@@ -44,8 +44,8 @@ XBS SL HI VSS T0 T1 T2 capunits
 .ends capbank
 
 .subckt capunits LO HI VSS T0 T1 T2
-* base, 13 Cu, MIM top plate on the HI side
-XCB HI LO cap_cmim w=11.36u l=11.36u m=13
+* base, 13 Cu as two halves a unit wide, MIM top plate on the HI side
+XCB HI LO cap_cmim w=11.36u l=74.13u m=2 ; 6.5 Cu each with the shorter perimeter counted
 
 * trim units 1, 2, 4 Cu
 XCT0 HI L0 cap_cmim w=11.36u l=11.36u m=1

@@ -41,8 +41,8 @@ RES = {
     "XRH": (0.5, 121.145, 7),
 }
 STRIPE_SPACE = 1.0
-# cap_cmim sides
-CAP = {"UNIT": 11.36, "XCC": 18.0, "XCS": 6.0, "XCSB": 7.0, "XCH": 20.0}
+# cap_cmim sides; a base half is a unit wide and holds 6.5 units with its perimeter counted
+CAP = {"UNIT": 11.36, "BASE": 74.13, "XCC": 18.0, "XCS": 6.0, "XCSB": 7.0, "XCH": 20.0}
 
 # grid
 PITCH = 0.8      # channel tracks
@@ -252,14 +252,15 @@ def tap_strip(kind, x1, x2, y, net):
 # ---------------------------------------------------------------- MIM array
 # Columns (A C1P, B C1N, C C2P, D C2N): ABCDDCBA for the fast banks on the left, BADCCDAB for the
 # slow banks on the right. Every capacitor and bank has its centroid in the middle of its half, and
-# the P and N columns have the same neighbours, the dummy edge included. Trim units sit in the
-# middle rows; the slow columns take the row lists upside down.
+# the P and N columns have the same neighbours, the dummy edge included. Each column holds half a
+# base as one tall MIM and a stack of trim units. The base sits at the bottom of the outer columns
+# and at the top of the inner ones, and the slow columns take the row lists upside down.
 CAPS = {"A": "C1P", "B": "C1N", "C": "C2P", "D": "C2N"}
 LOW = {"C1P": "GP", "C2P": "AP", "C1N": "GN", "C2N": "AN"}
 HIGH = {"C1P": "AP", "C2P": "YP", "C1N": "AN", "C2N": "YN"}
 COLUMNS = "ABCDDCBABADCCDAB"
-OUTER = ["B", "B", "B", "T4", "T2", "T1", "T4", "B", "B", "B"]
-INNER = ["B", "B", "B", "T4", "B", "T2", "T4", "B", "B", "B"]
+OUTER = ["B"] * 6 + ["T4", "T2", "T1", "T4"]
+INNER = ["T4", "T2", "T4"] + ["B"] * 7
 TRIM_NET = {"T1": "L0", "T2": "L1", "T4": "L2"}
 
 
@@ -272,16 +273,12 @@ def bottom_net(cap, fast, group):
 XA = X0 + 2.0
 ROWS, COLS = 12, 18
 array_top = (ROWS - 1) * UNIT_PITCH + CAP["UNIT"] + 0.6
+active_bottom, active_top = UNIT_PITCH, (ROWS - 2) * UNIT_PITCH + CAP["UNIT"]
 
 bank_nets = [f"{prefix}_{cap}" for cap in ("C1P", "C1N", "C2P", "C2N")
              for prefix in ("SL", "L0f", "L1f", "L2f", "L0s", "L1s", "L2s")]
 # P and N nets lie apart in each channel, in mirrored order, so that the tracks couple both sides alike
 ch1 = Channel(array_top + 3.0, ["GP", "AP", "YP", "VSS", "RSL", "T0", "T1", "T2", "YN", "AN", "GN"] + bank_nets)
-
-for column in range(COLS):
-    for row in range(ROWS):
-        pcell("cmim", {"w": f"{CAP['UNIT']:g}u", "l": f"{CAP['UNIT']:g}u"},
-              pya.DTrans(XA + column * UNIT_PITCH, row * UNIT_PITCH))
 
 # active columns: bottom plates on Metal4 lines, top plates on a TopMetal2 line
 for index, letter in enumerate(COLUMNS):
@@ -290,10 +287,18 @@ for index, letter in enumerate(COLUMNS):
     groups = OUTER if outer else INNER
     groups = groups if fast else groups[::-1]
     cx = XA + (index + 1) * UNIT_PITCH
-    lines = {}
-    for row, group in enumerate(groups):
-        net = bottom_net(cap, fast, group)
-        lines.setdefault(net, []).append((row + 1) * UNIT_PITCH + CAP["UNIT"] / 2)
+    base_y = active_bottom if groups[0] == "B" else active_top - CAP["BASE"]
+    pcell("cmim", {"w": f"{CAP['UNIT']:g}u", "l": f"{CAP['BASE']:g}u"}, pya.DTrans(cx, base_y))
+    lines, plates = {}, []
+    for row, group in enumerate(groups, start=1):
+        centre = row * UNIT_PITCH + CAP["UNIT"] / 2
+        if group == "B":
+            if not base_y + 1.0 < centre < base_y + CAP["BASE"] - 1.0:
+                continue
+        else:
+            pcell("cmim", {"w": f"{CAP['UNIT']:g}u", "l": f"{CAP['UNIT']:g}u"}, pya.DTrans(cx, row * UNIT_PITCH))
+        lines.setdefault(bottom_net(cap, fast, group), []).append(centre)
+        plates.append(row)
     for slot, (net, ys) in enumerate(sorted(lines.items())):
         lx = cx + 0.6 + slot * 1.0
         for uy in ys:
@@ -302,7 +307,8 @@ for index, letter in enumerate(COLUMNS):
         ch1.pin(net, lx, ch1.track[net], "Metal4")
     tx = cx + 7.5
     for row in range(1, ROWS - 1):
-        stack(tx, row * UNIT_PITCH + CAP["UNIT"] / 2, "TopMetal1", "TopMetal2")
+        if row in plates:
+            stack(tx, row * UNIT_PITCH + CAP["UNIT"] / 2, "TopMetal1", "TopMetal2")
     drop = ch1.track[HIGH[cap]]
     wire("TopMetal2", tx, UNIT_PITCH + CAP["UNIT"] / 2, tx, drop, 3.0)
     stack(tx, drop, "TopMetal1", "TopMetal2")
@@ -310,16 +316,18 @@ for index, letter in enumerate(COLUMNS):
     stack(tx, drop, "Metal3", "Metal5")
     ch1.xs[HIGH[cap]].append(tx)
 
-# dummy ring: both plates joined all round and tied to VSS
-ring = [(c, r) for c in range(COLS) for r in range(ROWS) if c in (0, COLS - 1) or r in (0, ROWS - 1)]
-for c, r in ring:
-    x, y = XA + c * UNIT_PITCH, r * UNIT_PITCH
-    if (c + 1, r) in ring:
-        rect("Metal5", x + 11.0, y + 3.0, x + UNIT_PITCH + 1.0, y + 8.36)
-        rect("TopMetal1", x + 11.0, y + 3.0, x + UNIT_PITCH + 1.0, y + 8.36)
-    if (c, r + 1) in ring:
-        rect("Metal5", x + 3.0, y + 11.0, x + 8.36, y + UNIT_PITCH + 1.0)
-        rect("TopMetal1", x + 3.0, y + 11.0, x + 8.36, y + UNIT_PITCH + 1.0)
+# dummy edge: one MIM a side, both plates joined at the corners and tied to VSS
+edge_length = (ROWS - 1) * UNIT_PITCH + CAP["UNIT"]
+edge_width = (COLS - 2) * UNIT_PITCH - (UNIT_PITCH - CAP["UNIT"])
+for x, y, w, l in ((XA, 0, CAP["UNIT"], edge_length), (XA + (COLS - 1) * UNIT_PITCH, 0, CAP["UNIT"], edge_length),
+                   (XA + UNIT_PITCH, 0, edge_width, CAP["UNIT"]),
+                   (XA + UNIT_PITCH, (ROWS - 1) * UNIT_PITCH, edge_width, CAP["UNIT"])):
+    pcell("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, pya.DTrans(x, y))
+for c in (0, COLS - 2):
+    for r in (0, ROWS - 1):
+        x, y = XA + c * UNIT_PITCH, r * UNIT_PITCH
+        rect("Metal5", x + 9.0, y + 3.0, x + UNIT_PITCH + 3.0, y + 8.36)
+        rect("TopMetal1", x + 9.0, y + 3.0, x + UNIT_PITCH + 3.0, y + 8.36)
 tie_y = (ROWS - 1) * UNIT_PITCH + 5.68
 rect("Metal5", XA - 5.0, tie_y - 2.68, XA + 1.0, tie_y + 2.68)
 rect("TopMetal1", XA - 5.0, tie_y - 2.68, XA + 1.0, tie_y + 2.68)
