@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry is a first cut that did not work, with its cause and the fix now in the design.
-The OTA and bias have their own entries in `ota.md`, and the comparator in `comparator.md`.
+The OTA and bias have their own entries in `ota.md`, the comparator in `comparator.md` and the
+core layout in `layout.md`.
 
 ## Retiming logic from standard cells was too slow to simulate
 

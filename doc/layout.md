@@ -18,9 +18,9 @@ The cell is built in horizontal bands, from the bottom up:
 
 | Band | Contents |
 |---|---|
-| MIM array | 160 units of C1 and C2 (both sides, fast and slow banks) in 16 columns of 10, inside a ring of dummy units |
+| MIM array | C1 and C2 (both sides, fast and slow banks) in 16 columns, each holding half a base as one MIM and a stack of trim units, inside four dummy MIMs |
 | Channel 1 | Metal3 tracks of the bank nodes, GP, GN, AP, AN, YP, YN, RSL and T0 to T2 |
-| Bank switches | 28 NMOS switches, fast banks over the left half of the array, slow banks over the right half |
+| Bank switches | 28 NMOS switches of one 20 µm finger, fast banks over the left half of the array, slow banks over the right half |
 | Substrate tap | one ptap strip for the switches and the OTA NMOS |
 | OTA NMOS | loads, cascodes, second stage, cascode bias and CMFB devices, then the Miller resistors |
 | Channel 2 | Metal3 tracks of the OTA nets |
@@ -41,66 +41,143 @@ track.
 
 | Structure | Arrangement |
 |---|---|
-| Input pair XM1/XM2 | two halves each (40u, 8 fingers), A B B A, one-finger dummies at both ends |
-| Loads XM3/XM4 and cascodes XM3C/XM4C | two halves each (8u, 2 fingers), A B B A, one-finger dummies at both ends |
+| Input pair XM1/XM2 | two halves each (40u, 4 fingers of 10u), A B B A, one-finger dummies at both ends |
+| Loads XM3/XM4 and cascodes XM3C/XM4C | two halves each (one 8u finger), A B B A, one-finger dummies at both ends |
+| Mirrors XMB, XMT, XM7/XM8, XMCT | fingers of 8u (XMBP one of 4u) |
 | Input resistors and shunt | 13 units of 8 (shunt 2) stripes; the shunt in the middle and the four groups on slots of equal centroid (GP 0 8 10, AP 1 5 12, AN 2 7 9, GN 3 4 11); two dummy stripes at each end |
 | CM and VREF/2 dividers | side by side between dummy stripes |
 | C1 and C2 | columns C1P C1N C2P C2N C2N C2P C1N C1P for the fast banks and C1N C1P C2N C2P C2P C2N C1P C1N for the slow ones |
 
 In the MIM array each capacitor has two columns in each half, one outer and one inner, so every
-capacitor and every bank has its centroid in the middle of its half. The P and N columns see
-the same neighbours, the dummy ring included. Within a column the trim units (1, 2 and 4) sit
-in the middle rows and the base units above and below them. The slow columns use the row lists upside
-down, so each bank pair is point-symmetric. Bottom plates reach channel 1 on Metal4 lines under
-their column, one line a net, and top plates on a TopMetal2 strap over the column. The dummy
-units have both plates tied to VSS, so extraction drops them.
+capacitor and every bank has its centroid in the middle of its half. Each column holds half of
+its bank's base (6.5 Cu) as one MIM, 11.36 µm wide and 74.13 µm long, and a stack of unit-sized
+trim MIMs: 4, 2, 1 and 4 in the outer columns and 4, 2 and 4 in the inner ones. The base half
+sits at the bottom of the outer columns and at the top of the inner ones, so the base of every
+bank also has its centroid halfway up. The slow columns use the row lists upside down, so each
+bank pair is point-symmetric, and the P and N columns see the same neighbours, the dummy edge
+included. Bottom plates reach channel 1 on Metal4 lines under their column, one line a net,
+with a via at every unit and at every row of a base half. Top plates go to a TopMetal2 strap
+over the column. The dummy edge is four MIMs, one a side, joined at the corners with both
+plates on VSS, so LVS drops them (the extracted netlist keeps them as four devices).
 
-The long resistors are drawn as straight segments in series (1049.41u as seven segments of
-131.175u and one of 131.185u), joined by
-Metal1 at alternate ends so that both ends of a unit lie next to its channel. The schematic
-keeps one instance of the full length, because LVS merges series segments. Segment lengths are
-kept on the 5 nm grid, and the last segment takes the remainder. Each joint adds two end
-resistances in the extracted netlist. The kit's rppd model gives each end 35 Ohm um / w
-(rzspec), so the seven joints of an input unit add 490 Ohm, 0.18% of its 270 kOhm. Every unit
-of one kind has the same number of joints, so the ratios are kept.
+The length of a base half counts its perimeter as well as its area. With the kit's 1.5 fF/µm²
+and 0.04 fF/µm, a unit of 11.36 µm is Cu = 195.39 fF, and 74.13 µm gives 1270.01 fF against
+6.5 Cu = 1270.05 fF, so the two halves are 0.003% under 13 units. The perimeter is a smaller
+share of a base half (0.37%) than of a unit (0.93%), so a corner that moves the area term by
+10% moves the base against the trim step by 0.06%.
+
+Every resistor is one rppd PCell bent into an even number of stripes 1 µm apart (an odd number
+of bends b, so both ends lie next to the channel). The extraction reports a bent PCell with the
+PCell's own l (one stripe), b and ps, and the schematic gives the same three values. The kit's
+model simulates (b + 1) l + (2 w / 1.85 + ps) b of body, so the stripe lengths are chosen on
+the 5 nm grid to keep the lengths the design asks for:
+
+| Resistor | w, µm | Stripes | Stripe l, µm | Simulated length, µm | Design length, µm |
+|---|---|---|---|---|---|
+| Input units XRI | 1 | 8 | 129.35 | 1049.413 | 1049.41 |
+| Shunt XRSH | 1 | 2 | 67.745 | 137.578 | 137.575 |
+| Nulling resistors XRZP, XRZN | 1 | 2 | 6.705 | 15.498 | 15.5 |
+| CM sense XRSP, XRSN | 0.5 | 6 | 128.71 | 779.995 | 780 |
+| CM sense XRSB | 0.5 | 4 | 96.34 | 390.001 | 390 |
+| VREF/2 XRH1, XRH2 | 0.5 | 8 | 121.145 | 979.989 | 980 |
+
+`model/network.py` reads the bent units from `circuits/rcnet.spice` with the same formula
+(`rppd_model_length`). Each unit now has two ends, so the 490 Ohm that the seven joints of a
+segmented input unit added are gone. The kit's model puts half of the body capacitance on each
+end, where the straight segments spread it along the unit, so a g or a node now carries about
+64 fF more from each of its three input units (74 fF against the 9 fF of a segment's end). This
+is the same load that the schematic and the network design (`doc/network.md`) have always
+assumed, and it is most of the drop in the unity-gain frequency below.
 
 ## Results
 
-From `signoff run signoff/zebdualrate_core.toml` on the layout built by
-`klayout -b -r layout/core.py`, with the network units for a loop delay of 0.52 Ts (input units
-1 µm by 1049.41 µm, shunt 1 µm by 137.575 µm). Extraction is capacitance only.
+From `signoff run -j 2 signoff/zebdualrate_core.toml` on the layout built by
+`klayout -b -r layout/core.py`, which ends SIGNOFF PASS. Extraction is capacitance only.
 
 | Check or figure | Result |
 |---|---|
 | DRC, the kit's KLayout deck with the maximal rules | no violation (density and antenna rules not run) |
-| LVS | 106 devices and 16 ports match, after parallel parts and series segments are merged |
-| Area (core.area_um2) | 114506 um² (278.2 x 411.6 um) |
-| Extracted wiring capacitance (core.wiring_fF) | 5522 fF |
+| LVS | 106 devices and 16 ports match, after parallel parts are merged |
+| Area (core.area_um2) | 118352 µm² (278.2 x 425.4 µm) |
+| Extracted wiring capacitance (core.wiring_fF) | 5176 fF |
 | Planted fault `mim_topvia_row_missing` | caught by LVS |
-| Row core_ota_ugf_fast, extracted | 84.8, 66.1, 63.8 and 110.8 MHz at tt, ss_hot, ss_cold and ff_cold (at least 60) |
+| Row core_ota_ugf_fast, extracted | 81.7, 63.7, 62.0 and 106.3 MHz at tt, ss_hot, ss_cold and ff_cold (at least 60) |
 
-The run ends SIGNOFF PASS. The unity-gain frequency on the extracted core is 17 to 18% below
-the schematic's (103.3, 80.5, 76.8 and 134.6 MHz from `signoff sim signoff/zebdualrate.toml
-ota_ac --schematic --corner CORNER --at rate=1`), and ss_cold keeps 6.3% above its limit. The
-longer input units made the cell 1.2 µm taller, because their segments now reach past those of
-the CM divider, and added 124 fF of wiring, 116 fF of it to VSS and VDD.
+The extracted netlist holds 1.8 devices for every device that LVS matches, against 5.7 with the
+straight segments, unit MIMs and narrow fingers of commit 119fbd0. Both columns are counted in
+`build/extracted/core.spice` from `signoff extract signoff/zebdualrate_core.toml core`, which
+is the same netlist as the run's `build/signoff/zebdualrate_core/netlists/core.spice`:
 
-Of the 5522 fF, 3680 fF lie between signal nets and VSS or VDD (VSS is also the substrate), and
-1843 fF between signal nets. The loads on the loop nodes, summed from
-`build/signoff/zebdualrate_core/netlists/core.spice` of the same run, are the same as with the
-986 µm units:
+| Extracted core | 119fbd0 | Now |
+|---|---|---|
+| MOS (NMOS, PMOS) | 238 (146, 92) | 83 (48, 35) |
+| rppd | 140 | 26 |
+| cap_cmim | 222 | 82 |
+| All devices | 600 | 191 |
+| Wiring capacitors | 1729 | 826 |
+| Wiring capacitance, fF | 5522 | 5176 |
+
+The extraction also adds one 1e15 Ohm resistor to ground for each rppd (140 before, 26 now).
+The 26 rppd include six dummy stripes, and the 82 cap_cmim the four dummy MIMs. The cell grew
+by 14 µm in height, because the input pair's 10 µm fingers and the 20 µm switches make their
+rows taller, while the bent resistors take 2.3 µm less.
+
+The unity-gain frequency on the extracted core fell by 3 to 4%, most of it with the bent
+resistors, whose body capacitance now sits at their ends as in the schematic. Each figure is
+`ota_ac` at rate 1 from `signoff sim -j 2 signoff/zebdualrate_core.toml ota_ac --corner
+tt,ss_hot,ss_cold,ff_cold` on the layout of the commit, and the schematic row from `signoff sim
+-j 2 signoff/zebdualrate.toml ota_ac --schematic --corner ... --at rate=1`:
+
+| Layout, MHz | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 119fbd0, straight segments | 84.8 | 66.1 | 63.8 | 110.8 |
+| 7939651, bent resistors | 82.3 | | 62.4 | |
+| 094c9c4, fewer fingers | 81.6 | 63.7 | 61.9 | 106.1 |
+| 5964e3d, base halves and dummy edge | 81.7 | 63.7 | 62.0 | 106.3 |
+| Schematic of 5964e3d | 99.6 | 77.4 | 74.4 | 130.2 |
+
+ss_cold now keeps 3.3% above its limit. The schematic lost 3.5% when the switches went to one
+finger (103.0 MHz at tt with four), because a single finger has full source and drain areas on
+the loop node. We tried two fingers with the loop node on the shared drain for the 16 switches
+on g and a nodes. That gave 62.2 MHz at ss_cold for 16 more devices, so it was not kept.
+
+The rows of the main configuration on this layout all hold. They come from `signoff sim -j 2
+signoff/zebdualrate.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` for ota_ac, ota_stb and
+network_ac, with the core extracted and the other blocks as schematics:
+
+| Figure | Rate | tt | ss_hot | ss_cold | ff_cold | Row |
+|---|---|---|---|---|---|---|
+| ugf_mhz | 1 | 81.7 | 63.7 | 62.0 | 106.3 | at least 60 |
+| dc_gain_db | 1 | 61.4 | 57.5 | 63.3 | 62.7 | at least 50 |
+| dc_gain_db | 0 | 62.0 | 58.2 | 63.2 | 63.3 | at least 50 |
+| dm_phase_margin_deg | 1 | 68.6 | 72.6 | 73.8 | 63.5 | at least 45 |
+| dm_phase_margin_deg | 0 | 55.0 | 58.7 | 58.0 | 50.3 | at least 45 |
+| cm_phase_margin_deg | 1 | 63.1 | 62.9 | 65.2 | 61.3 | at least 45 |
+| cm_phase_margin_deg | 0 | 56.5 | 57.7 | 57.5 | 54.0 | at least 45 |
+| a1_prime | 1 | 0.350 | 0.348 | 0.370 | 0.348 | 0.317 to 0.388 |
+| a1_prime | 0 | 0.350 | 0.348 | 0.370 | 0.348 | 0.317 to 0.388 |
+| a2_prime | 1 | 0.724 | 0.726 | 0.748 | 0.716 | 0.660 to 0.760 |
+| a2_prime | 0 | 0.698 | 0.697 | 0.718 | 0.693 | 0.660 to 0.760 |
+
+Against the layout of 119fbd0 (the same network_ac command on a copy of that commit), a2' rose
+by 0.005 to 0.006 at 16 MS/s and by 0.002 to 0.003 at 8 MS/s, because the input units' ends
+add to Cp on node a, and a1' moved by less than 0.001.
+
+Of the 5176 fF, 3662 fF lie between signal nets and VSS or VDD (VSS is also the substrate), and
+1509 fF between signal nets. The loads on the loop nodes, summed from
+`build/signoff/zebdualrate_core/netlists/core.spice` of the same run:
 
 | Net | Total, fF | To VSS, fF | Largest couplings, fF |
 |---|---|---|---|
-| GP | 218 | 58 | AP 45, VINP 16 |
-| GN | 219 | 54 | AN 43, VINN 15 |
-| AP | 367 | 104 | YP 54, GP 45, AN 42 |
-| AN | 352 | 100 | YN 50, GN 43, AP 42 |
-| YP | 251 | 74 | AP 54, YN 28 |
-| YN | 257 | 69 | AN 50, YP 28 |
-| D1, D2 | 28, 30 | 9, 10 | |
+| GP | 195 | 54 | AP 39, C1P's fast 2 Cu trim plate 17, VINP 16 |
+| GN | 194 | 48 | AN 36, C1N's fast 2 Cu trim plate 17, VINN 15 |
+| AP | 333 | 104 | YP 48, AN 39, GP 39 |
+| AN | 320 | 100 | YN 43, AP 39, GN 36 |
+| YP | 233 | 75 | AP 48, YN 28 |
+| YN | 240 | 71 | AN 43, YP 28 |
+| D1, D2 | 27, 30 | 9, 9 | |
 
-The couplings from g to a and from a to y add about 1.5% to C1 and C2 at code 3 and 16 MS/s,
+The couplings from g to a and from a to y add 1.2 to 1.5% to C1 and C2 at code 3 and 16 MS/s,
 alike on both sides. That lengthens the time constant by about a quarter of one trim step.
 
 ## Design failures
@@ -123,5 +200,27 @@ track encloses each via itself and runs 0.3 um past the end ones.
 
 A trial with a changed divider length (770u in six segments) gave segments of 128.333 um and
 84 EXTBlock and 28 PolyRes off-grid errors (`signoff run signoff/zebdualrate_core.toml --only
-drc,lvs` on a copy of the project). The segment lengths are now rounded down to the grid,
-and the last segment takes the remainder, so the total stays exact.
+drc,lvs` on a copy of the project). The segments were then rounded down to the grid, and the
+bent units that replaced them have their stripe lengths chosen on the grid.
+
+### Bent resistors with the straight length in the schematic
+
+With the resistors first bent and the schematic still giving the straight lengths,
+`signoff extract signoff/zebdualrate_core.toml core` stopped at the nulling resistors: 15.5 µm
+in the schematic and 16.41 µm in the layout, which is two 6.705 µm stripes and 3 µm through
+the bend. The long units would have passed the 1% size check with 0.6% too much length and
+simulated that much high. The schematic now gives the PCell's l, b and ps, and the extraction
+reports the same.
+
+### PMOS row beyond the latch-up distance
+
+With the input pair in 20 µm fingers (four a device), the PMOS row grew to 20 µm, and DRC found
+14 LU.a errors: P+ active more than 20 µm from the ntap strip above the row. The pair now has
+10 µm fingers (eight a device), which keeps every PMOS within reach of that one strip.
+
+### Dummy bridges short of a long dummy plate
+
+The four dummy MIMs were first joined with the bridges of the old unit ring, which reach
+0.36 µm into a plate. The TopMetal1 plate of the 221.36 µm top and bottom dummies ends further
+inside the MIM edge, so the two right-hand bridges missed it: DRC found TM1.b at both corners
+and LVS a floating dummy top plate. The bridges now reach 2.36 µm into every plate.
