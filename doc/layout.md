@@ -117,6 +117,12 @@ is the same netlist as the run's `build/signoff/zebdualrate_core/netlists/core.s
 | Wiring capacitors | 1729 | 826 |
 | Wiring capacitance, fF | 5522 | 5176 |
 
+The 16 MS/s DC run of the whole modulator at tt (`signoff sim -j 2 signoff/zebdualrate.toml
+mod_dc_fast --corner tt`) took 8.5 CPU-minutes on this layout and 12.2 on a copy of 119fbd0,
+with a load average of about 7 on the machine in both runs. Both met their rows, with the same
+supply current (0.317 mA) and loop delay (0.520 Ts at the quantizer), and a DC error of 0.00%
+and 0.26% of full scale.
+
 The extraction also adds one 1e15 Ohm resistor to ground for each rppd (140 before, 26 now).
 The 26 rppd include six dummy stripes, and the 82 cap_cmim the four dummy MIMs. The cell grew
 by 14 µm in height, because the input pair's 10 µm fingers and the 20 µm switches make their
