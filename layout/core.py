@@ -15,33 +15,34 @@ PNG = "doc/img/core_layout.png"
 # Device sizes in um, as in circuits/ota.spice and circuits/rcnet.spice. Matched partners
 # (XM2, XM4, XM4C, XM6, XM8, XMC2) take their partner's entry, and every bank switch is SWITCH.
 MOS = {
-    "XMB": ("pmos", 8, 0.5, 4),
-    "XMT": ("pmos", 16, 0.5, 8),
-    "XM1": ("pmos", 80, 0.7, 16),
-    "XM3": ("nmos", 16, 1.0, 4),
-    "XM3C": ("nmos", 16, 0.5, 4),
-    "XMBP": ("pmos", 4, 0.5, 2),
+    "XMB": ("pmos", 8, 0.5, 1),
+    "XMT": ("pmos", 16, 0.5, 2),
+    "XM1": ("pmos", 80, 0.7, 8),
+    "XM3": ("nmos", 16, 1.0, 2),
+    "XM3C": ("nmos", 16, 0.5, 2),
+    "XMBP": ("pmos", 4, 0.5, 1),
     "XMBN": ("nmos", 1, 1.0, 1),
-    "XM5": ("nmos", 16, 1.0, 4),
-    "XM7": ("pmos", 32, 0.5, 16),
-    "XMCT": ("pmos", 8, 0.5, 4),
-    "XMC1": ("pmos", 12, 0.3, 4),
-    "XMC3": ("nmos", 8, 1.0, 2),
-    "XMC3C": ("nmos", 8, 0.5, 2),
+    "XM5": ("nmos", 16, 1.0, 2),
+    "XM7": ("pmos", 32, 0.5, 4),
+    "XMCT": ("pmos", 8, 0.5, 1),
+    "XMC1": ("pmos", 12, 0.3, 2),
+    "XMC3": ("nmos", 8, 1.0, 1),
+    "XMC3C": ("nmos", 8, 0.5, 1),
     "XMC4": ("nmos", 4, 2.0, 1),
-    "SWITCH": ("nmos", 20, 0.13, 4),
+    "SWITCH": ("nmos", 20, 0.13, 1),
 }
-# rppd: width, total length, straight segments in series
+# rppd: width, stripe length, bends (odd, so that both ends lie at the near side)
 RES = {
-    "XRI": (1.0, 1049.41, 8),
-    "XRSH": (1.0, 137.575, 2),
-    "XRZ": (1.0, 15.5, 2),
-    "XRS": (0.5, 780.0, 6),
-    "XRSB": (0.5, 390.0, 4),
-    "XRH": (0.5, 980.0, 8),
+    "XRI": (1.0, 129.35, 7),
+    "XRSH": (1.0, 67.745, 1),
+    "XRZ": (1.0, 6.705, 1),
+    "XRS": (0.5, 128.71, 5),
+    "XRSB": (0.5, 96.34, 3),
+    "XRH": (0.5, 121.145, 7),
 }
-# cap_cmim sides
-CAP = {"UNIT": 11.36, "XCC": 18.0, "XCS": 6.0, "XCSB": 7.0, "XCH": 20.0}
+STRIPE_SPACE = 1.0
+# cap_cmim sides; a base half is a unit wide and holds 6.5 units with its perimeter counted
+CAP = {"UNIT": 11.36, "BASE": 74.13, "XCC": 18.0, "XCS": 6.0, "XCSB": 7.0, "XCH": 20.0}
 
 # grid
 PITCH = 0.8      # channel tracks
@@ -167,11 +168,15 @@ def mos(model, w, l, ng, x, y, up=False):
     rect("Cont", gate_x - 0.08, -1.31, gate_x + 0.08, -1.15, holder)
     rect("Metal1", gate_x - 0.15, -1.39, gate_x + 0.15, -1.07, holder)
 
-    drain_x = next(dx for dx in drains if dx >= sources[0] + 0.7)
+    # The drain stub keeps clear of the source stub. On a short single finger the drain bar
+    # runs on to the right of the device to reach it.
+    drain_x = next((dx for dx in drains if dx >= sources[0] + 0.7), sources[0] + 0.7)
+    if drain_x > drains[-1]:
+        rect("Metal1", drains[-1], finger + 0.30, drain_x + 0.25, finger + 0.62, holder)
     pins = {"D": (drain_x, finger + 0.46), "G": (gate_x, -1.23), "S": (sources[0], -0.46)}
     trans = pya.DTrans(pya.DTrans.M0, x, y) if up else pya.DTrans(x, y)
     top.insert(pya.DCellInstArray(holder.cell_index(), trans))
-    width = stripes[-1] + 0.15
+    width = max(stripes[-1] + 0.15, drain_x + 0.25)
     return {key: trans * pya.DPoint(*point) for key, point in pins.items()}, width
 
 
@@ -193,37 +198,24 @@ def mos_row(entries, x, y, up, channel, stub):
     return x
 
 
-def segment_lengths(key):
-    """Segments on the 5 nm grid; the last one takes the remainder, so the sum is exactly the schematic's l."""
-    w, total, segments = RES[key]
-    base = round(total * 1000) // segments // 5 * 5
-    return [base / 1000] * (segments - 1) + [(round(total * 1000) - base * (segments - 1)) / 1000]
-
-
-# rppd units of straight segments in series, joined by Metal1 at alternate ends.
-# Both ends of a unit lie at its near end, next to its channel.
+# rppd units, each one PCell bent into stripes, with both ends at the near side next to the channel
 def resistor(key, x, y, ends, channel, stub, up=False):
-    w = RES[key][0]
-    lengths = segment_lengths(key)
-    segments, pitch = len(lengths), w + 1.0
+    w, length, bends = RES[key]
+    pitch = w + STRIPE_SPACE
     sign = -1 if up else 1
-    trans = (lambda px, py: pya.DTrans(pya.DTrans.M0, px, py)) if up else (lambda px, py: pya.DTrans(px, py))
-    for index, length in enumerate(lengths):
-        pcell("rppd", {"w": f"{w:g}u", "l": f"{length:g}u", "b": 0}, trans(x + index * pitch, y))
+    trans = pya.DTrans(pya.DTrans.M0, x, y) if up else pya.DTrans(x, y)
+    pcell("rppd", {"w": f"{w:g}u", "l": f"{length:g}u", "b": bends, "ps": f"{STRIPE_SPACE:g}u"}, trans)
     near = y - sign * 0.28
-    for index in range(segments - 1):
-        ends_y = [near] * 2 if index % 2 else [y + sign * (length + 0.28) for length in lengths[index:index + 2]]
-        rect("Metal1", x + index * pitch + 0.02, min(ends_y) - 0.15, x + (index + 1) * pitch + w - 0.02, max(ends_y) + 0.15)
-    for index, net in ((0, ends[0]), (segments - 1, ends[1])):
+    for index, net in ((0, ends[0]), (bends, ends[1])):
         px = x + index * pitch + w / 2
         stack(px, near, "Metal1", stub)
         channel.pin(net, px, near, stub)
-    return x + segments * pitch
+    return x + (bends + 1) * pitch
 
 
 def dummy_stripe(key, x, y, channel):
     """A stripe like its neighbours, with both ends on VSS."""
-    w, length = RES[key][0], segment_lengths(key)[0]
+    w, length = RES[key][:2]
     pcell("rppd", {"w": f"{w:g}u", "l": f"{length:g}u", "b": 0}, pya.DTrans(x, y))
     px, near, far = x + w / 2, y - 0.28, y + length + 0.28
     stack(px, far, "Metal1", "Metal2")
@@ -260,14 +252,15 @@ def tap_strip(kind, x1, x2, y, net):
 # ---------------------------------------------------------------- MIM array
 # Columns (A C1P, B C1N, C C2P, D C2N): ABCDDCBA for the fast banks on the left, BADCCDAB for the
 # slow banks on the right. Every capacitor and bank has its centroid in the middle of its half, and
-# the P and N columns have the same neighbours, the dummy edge included. Trim units sit in the
-# middle rows; the slow columns take the row lists upside down.
+# the P and N columns have the same neighbours, the dummy edge included. Each column holds half a
+# base as one tall MIM and a stack of trim units. The base sits at the bottom of the outer columns
+# and at the top of the inner ones, and the slow columns take the row lists upside down.
 CAPS = {"A": "C1P", "B": "C1N", "C": "C2P", "D": "C2N"}
 LOW = {"C1P": "GP", "C2P": "AP", "C1N": "GN", "C2N": "AN"}
 HIGH = {"C1P": "AP", "C2P": "YP", "C1N": "AN", "C2N": "YN"}
 COLUMNS = "ABCDDCBABADCCDAB"
-OUTER = ["B", "B", "B", "T4", "T2", "T1", "T4", "B", "B", "B"]
-INNER = ["B", "B", "B", "T4", "B", "T2", "T4", "B", "B", "B"]
+OUTER = ["B"] * 6 + ["T4", "T2", "T1", "T4"]
+INNER = ["T4", "T2", "T4"] + ["B"] * 7
 TRIM_NET = {"T1": "L0", "T2": "L1", "T4": "L2"}
 
 
@@ -280,16 +273,12 @@ def bottom_net(cap, fast, group):
 XA = X0 + 2.0
 ROWS, COLS = 12, 18
 array_top = (ROWS - 1) * UNIT_PITCH + CAP["UNIT"] + 0.6
+active_bottom, active_top = UNIT_PITCH, (ROWS - 2) * UNIT_PITCH + CAP["UNIT"]
 
 bank_nets = [f"{prefix}_{cap}" for cap in ("C1P", "C1N", "C2P", "C2N")
              for prefix in ("SL", "L0f", "L1f", "L2f", "L0s", "L1s", "L2s")]
 # P and N nets lie apart in each channel, in mirrored order, so that the tracks couple both sides alike
 ch1 = Channel(array_top + 3.0, ["GP", "AP", "YP", "VSS", "RSL", "T0", "T1", "T2", "YN", "AN", "GN"] + bank_nets)
-
-for column in range(COLS):
-    for row in range(ROWS):
-        pcell("cmim", {"w": f"{CAP['UNIT']:g}u", "l": f"{CAP['UNIT']:g}u"},
-              pya.DTrans(XA + column * UNIT_PITCH, row * UNIT_PITCH))
 
 # active columns: bottom plates on Metal4 lines, top plates on a TopMetal2 line
 for index, letter in enumerate(COLUMNS):
@@ -298,10 +287,18 @@ for index, letter in enumerate(COLUMNS):
     groups = OUTER if outer else INNER
     groups = groups if fast else groups[::-1]
     cx = XA + (index + 1) * UNIT_PITCH
-    lines = {}
-    for row, group in enumerate(groups):
-        net = bottom_net(cap, fast, group)
-        lines.setdefault(net, []).append((row + 1) * UNIT_PITCH + CAP["UNIT"] / 2)
+    base_y = active_bottom if groups[0] == "B" else active_top - CAP["BASE"]
+    pcell("cmim", {"w": f"{CAP['UNIT']:g}u", "l": f"{CAP['BASE']:g}u"}, pya.DTrans(cx, base_y))
+    lines, plates = {}, []
+    for row, group in enumerate(groups, start=1):
+        centre = row * UNIT_PITCH + CAP["UNIT"] / 2
+        if group == "B":
+            if not base_y + 1.0 < centre < base_y + CAP["BASE"] - 1.0:
+                continue
+        else:
+            pcell("cmim", {"w": f"{CAP['UNIT']:g}u", "l": f"{CAP['UNIT']:g}u"}, pya.DTrans(cx, row * UNIT_PITCH))
+        lines.setdefault(bottom_net(cap, fast, group), []).append(centre)
+        plates.append(row)
     for slot, (net, ys) in enumerate(sorted(lines.items())):
         lx = cx + 0.6 + slot * 1.0
         for uy in ys:
@@ -310,7 +307,8 @@ for index, letter in enumerate(COLUMNS):
         ch1.pin(net, lx, ch1.track[net], "Metal4")
     tx = cx + 7.5
     for row in range(1, ROWS - 1):
-        stack(tx, row * UNIT_PITCH + CAP["UNIT"] / 2, "TopMetal1", "TopMetal2")
+        if row in plates:
+            stack(tx, row * UNIT_PITCH + CAP["UNIT"] / 2, "TopMetal1", "TopMetal2")
     drop = ch1.track[HIGH[cap]]
     wire("TopMetal2", tx, UNIT_PITCH + CAP["UNIT"] / 2, tx, drop, 3.0)
     stack(tx, drop, "TopMetal1", "TopMetal2")
@@ -318,16 +316,18 @@ for index, letter in enumerate(COLUMNS):
     stack(tx, drop, "Metal3", "Metal5")
     ch1.xs[HIGH[cap]].append(tx)
 
-# dummy ring: both plates joined all round and tied to VSS
-ring = [(c, r) for c in range(COLS) for r in range(ROWS) if c in (0, COLS - 1) or r in (0, ROWS - 1)]
-for c, r in ring:
-    x, y = XA + c * UNIT_PITCH, r * UNIT_PITCH
-    if (c + 1, r) in ring:
-        rect("Metal5", x + 11.0, y + 3.0, x + UNIT_PITCH + 1.0, y + 8.36)
-        rect("TopMetal1", x + 11.0, y + 3.0, x + UNIT_PITCH + 1.0, y + 8.36)
-    if (c, r + 1) in ring:
-        rect("Metal5", x + 3.0, y + 11.0, x + 8.36, y + UNIT_PITCH + 1.0)
-        rect("TopMetal1", x + 3.0, y + 11.0, x + 8.36, y + UNIT_PITCH + 1.0)
+# dummy edge: one MIM a side, both plates joined at the corners and tied to VSS
+edge_length = (ROWS - 1) * UNIT_PITCH + CAP["UNIT"]
+edge_width = (COLS - 2) * UNIT_PITCH - (UNIT_PITCH - CAP["UNIT"])
+for x, y, w, l in ((XA, 0, CAP["UNIT"], edge_length), (XA + (COLS - 1) * UNIT_PITCH, 0, CAP["UNIT"], edge_length),
+                   (XA + UNIT_PITCH, 0, edge_width, CAP["UNIT"]),
+                   (XA + UNIT_PITCH, (ROWS - 1) * UNIT_PITCH, edge_width, CAP["UNIT"])):
+    pcell("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, pya.DTrans(x, y))
+for c in (0, COLS - 2):
+    for r in (0, ROWS - 1):
+        x, y = XA + c * UNIT_PITCH, r * UNIT_PITCH
+        rect("Metal5", x + 9.0, y + 3.0, x + UNIT_PITCH + 3.0, y + 8.36)
+        rect("TopMetal1", x + 9.0, y + 3.0, x + UNIT_PITCH + 3.0, y + 8.36)
 tie_y = (ROWS - 1) * UNIT_PITCH + 5.68
 rect("Metal5", XA - 5.0, tie_y - 2.68, XA + 1.0, tie_y + 2.68)
 rect("TopMetal1", XA - 5.0, tie_y - 2.68, XA + 1.0, tie_y + 2.68)
@@ -362,8 +362,8 @@ ptap_y = switch_y + w / ng + 0.67 + 1.0
 ptap_top = tap_strip("ptap1", X0, XA + COLS * UNIT_PITCH, ptap_y, "VSS")
 
 # ---------------------------------------------------------------- OTA NMOS, faced up onto channel 2
-nmos_finger = max(w / ng for model, w, l, ng in MOS.values() if model == "nmos")
-nrow_y = ptap_top + 1.0 + max(RES["XRZ"][1] / RES["XRZ"][2] + 0.85, nmos_finger + 0.67)
+nmos_finger = max(w / ng for key, (model, w, l, ng) in MOS.items() if model == "nmos" and key != "SWITCH")
+nrow_y = ptap_top + 1.0 + max(RES["XRZ"][1] + 0.85, nmos_finger + 0.67)
 ch2 = Channel(nrow_y + 1.44 + 1.0, ["YP", "ZP", "D1", "S1", "GN", "VSS", "CMC", "SC1", "VCN", "CMS", "IB", "TAIL",
                                      "VDD", "CTAIL", "HALF", "CD2", "GP", "S2", "D2", "ZN", "YN"])
 NMOS_ROW = [
