@@ -23,20 +23,19 @@ XBT2 T2B T2 VDD VSS rt_inv wn=0.5u wp=1u
 
 * Retiming. The latches are open while CLK is low, so the DAC moves on the falling
 * edge and holds through the next decision. The comparators' SR latches keep their
-* outputs until after the rising edge, which gives the hold margin.
-XLD0 C0 P0 PB0 CLKB CLKD VDD VSS rt_latch
-XLD1 C1 P1 PB1 CLKB CLKD VDD VSS rt_latch
-XLD2 C2 P2 PB2 CLKB CLKD VDD VSS rt_latch
+* outputs until after the rising edge, which gives the hold margin. The direct-path
+* selects are the held nodes themselves, because their switches are only 2u wide.
+XLD0 C0 C0B P0 PB0 CLKB CLKD VDD VSS rt_hold
+XLD1 C1 C1B P1 PB1 CLKB CLKD VDD VSS rt_hold
+XLD2 C2 C2B P2 PB2 CLKB CLKD VDD VSS rt_hold
 XOD0 PB0 DOUT0 VDD VSS rt_inv wn=0.5u wp=1u
 XOD1 PB1 DOUT1 VDD VSS rt_inv wn=0.5u wp=1u
 XOD2 PB2 DOUT2 VDD VSS rt_inv wn=0.5u wp=1u
 
 * DWA pointer (S1 S0), rising-edge flops, state 3 acts as state 0
 * The pointer has no reset, so every state must lead back into the rotation.
-XFS0M NS0 M0 M0B CLKB CLKD VDD VSS rt_latch
-XFS0S M0 S0 S0B CLKD CLKB VDD VSS rt_latch
-XFS1M NS1 M1 M1B CLKB CLKD VDD VSS rt_latch
-XFS1S M1 S1 S1B CLKD CLKB VDD VSS rt_latch
+XFS0 NS0 S0 S0B CLKB CLKD VDD VSS rt_flop
+XFS1 NS1 S1 S1B CLKB CLKD VDD VSS rt_flop
 
 * pointer one-hot
 XE1 S1 S0B E1 VDD VSS rt_nor2
@@ -71,41 +70,48 @@ XR2B C1 NU2 E1 E1B VDD VSS rt_tgate
 XR2C C0 NU2 E2 E2B VDD VSS rt_tgate
 
 * main DAC drive
-XLU0 NU0 U0 UB0 CLKB CLKD VDD VSS rt_latch wo=1u
-XLU1 NU1 U1 UB1 CLKB CLKD VDD VSS rt_latch wo=1u
-XLU2 NU2 U2 UB2 CLKB CLKD VDD VSS rt_latch wo=1u
+XIU0 NU0 NUB0 VDD VSS rt_inv wn=0.5u wp=1u
+XIU1 NU1 NUB1 VDD VSS rt_inv wn=0.5u wp=1u
+XIU2 NU2 NUB2 VDD VSS rt_inv wn=0.5u wp=1u
+XLU0 NU0 NUB0 U0 UB0 CLKB CLKD VDD VSS rt_latch wo=1u
+XLU1 NU1 NUB1 U1 UB1 CLKB CLKD VDD VSS rt_latch wo=1u
+XLU2 NU2 NUB2 U2 UB2 CLKB CLKD VDD VSS rt_latch wo=1u
 .ends clocking
 
-* Static latch, open while G is high. D and its complement write X and XB through equal
-* gates, and Q and QB each come one inverter after them, so a DAC unit commutates the same
-* way in both directions. In every use D settles well before the latch opens.
-.subckt rt_latch D Q QB G GB VDD VSS wo=0.5u
-XID D DB VDD VSS rt_inv wn=0.5u wp=1u
+* Static latch, open while G is high. D and DB write Q and QB through equal gates at the
+* same time. The NMOS opens with G and the PMOS one inverter later with GB, so the node
+* that falls moves first.
+.subckt rt_hold D DB Q QB G GB VDD VSS
+XTD D Q G GB VDD VSS rt_tgate
+XTB DB QB G GB VDD VSS rt_tgate
+XKQ QB Q VDD VSS rt_keep
+XKB Q QB VDD VSS rt_keep
+.ends rt_hold
 
-* input gates
-XTN D G X VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XTP D GB X VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XTNB DB G XB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XTPB DB GB XB VDD sg13_lv_pmos w=1u l=0.13u ng=1
-
-* cross-coupled keepers, off while the input gates conduct
-XKX XB X G GB VDD VSS rt_cinv
-XKB X XB G GB VDD VSS rt_cinv
-
-* outputs, with a half-size cross-coupled pair that pulls their crossing together
+* Switch-drive latch. Q and QB each come one inverter after a held node, so a DAC unit
+* commutates the same way in both directions, and the rising output leads the falling one.
+.subckt rt_latch D DB Q QB G GB VDD VSS wo=0.5u
+XH D DB X XB G GB VDD VSS rt_hold
 XOQ XB Q VDD VSS rt_inv wn={wo} wp={2*wo}
 XOB X QB VDD VSS rt_inv wn={wo} wp={2*wo}
-XCQ Q QB VDD VSS rt_inv wn={wo/2} wp={wo}
-XCQB QB Q VDD VSS rt_inv wn={wo/2} wp={wo}
 .ends rt_latch
 
-* clocked inverter, driving Y only while G is low
-.subckt rt_cinv A Y G GB VDD VSS
-XP1 FP A VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XP2 Y G FP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XN2 Y GB FN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XN1 FN A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-.ends rt_cinv
+* Master open while G is high, slave while it is low. QB is the slave's held node and
+* drives logic gates only.
+.subckt rt_flop D Q QB G GB VDD VSS
+XTM D XM G GB VDD VSS rt_tgate
+XIM XM M VDD VSS rt_inv wn=0.5u wp=1u
+XKM M XM VDD VSS rt_keep
+XTS M QB GB G VDD VSS rt_tgate
+XIS QB Q VDD VSS rt_inv wn=0.5u wp=1u
+XKS Q QB VDD VSS rt_keep
+.ends rt_flop
+
+* weak inverter that holds a latch node
+.subckt rt_keep A Y VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ; long and narrow, so any gate overrides it
+XP Y A VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
+.ends rt_keep
 
 * PMOS twice the NMOS width for about equal edges
 .subckt rt_inv A Y VDD VSS wn=0.5u wp=1u

@@ -124,10 +124,10 @@ Row T1 is the simulation fault that stopped the whole-modulator runs.
        37 ps after UB when it rose and 68 ps after UB when it fell.
      - minor
      - The latch writes the bit and its complement at once and drives each output from one
-       inverter, with a half-size cross-coupled pair between the outputs. A rising select now
-       leads the falling one by 28 to 35 ps in both directions at tt.
-     - ``clocking_tb`` at every corner. The skew is from a copy of ``clocking_tb`` at tt with
-       the crossing times measured.
+       inverter on one of the two held nodes. A rising select now leads the falling one in both
+       directions, by 32 to 43 ps at tt and 25 to 61 ps over the corners.
+     - ``clocking_tb`` at every corner. The skew is from a copy of ``clocking_tb`` that writes
+       the waveforms, at every corner.
    * - N4
      - The OTA's common-mode sense node carries 93 fF of rppd ends besides its 74 fF capacitor
        and the CMFB gate, so the divider's capacitive ratio is not 2:1 as its comment said.

@@ -10,17 +10,29 @@ buffers, about 490 transistors. ngspice spent about 5 ms a Newton iteration load
 the 25-cycle `clocking_tb` took 104 s at tt and a 289-cycle modulator run would have taken
 over half an hour a corner.
 
-Fix: the retiming is now own static CMOS, about 200 transistors. The comparators' SR latches
-hold their decision until after the next rising edge, so one latch that is open while CLK is
-low retimes each bit to the falling edge, and only the two pointer bits need master-slave
-flops. The pointer moves on the rising edge, so the rotation inputs are steady while the unit
-latches are open. The DWA selection uses transmission gates on a one-hot pointer. The same
-bench now runs in 34 s with no check failing (`signoff sim signoff/zebdualrate.toml
-clocking_tb --corner tt`).
+Fix: the retiming became own static CMOS, 208 transistors at first (178 now, loop notes). The
+comparators' SR latches hold their decision until after the next rising edge, so one latch that
+is open while CLK is low retimes each bit to the falling edge, and only the two pointer bits
+need master-slave flops. The pointer moves on the rising edge, so the rotation inputs are
+steady while the unit latches are open. The DWA selection uses transmission gates on a one-hot
+pointer. The same bench then ran in 34 s with no check failing (`signoff sim
+signoff/zebdualrate.toml clocking_tb --corner tt`).
 
 A second cause was the transient step. With `.tran 0.1n` ngspice caps its internal step at
 0.1 ns. The benches now give a 1 ns print step and a 2 ns maximum step and let the error
 control take smaller steps at the edges.
+
+## The clocking testbench could not see a hold failure
+
+`clocking_tb` drove the comparator outputs 3 ns after the rising edge and read each select once
+a cycle, 15 ns after the falling edge. A latch that is still open when a comparator decides
+passes the new bit to the DAC at the rising edge, half a period early, but the select is right
+again by the time it is read. With the lean latches and the decision moved to 0 or 0.1 ns after
+the edge, the selects moved while CLK was high at tt and no check failed.
+
+Fix: the bench checks every select, its complement and DOUT a second time, 1.25 ns before the
+next falling edge, and runs the decision at both ends of the comparators' 1.1 to 2.35 ns. The
+same early decisions now give 84 and 24 failures at tt.
 
 ## Timestep too small at rising clock edges
 

@@ -83,32 +83,85 @@ period. Details are in `comparator.md`.
 
 ## Retiming and DWA
 
-The comparators decide shortly after the rising edge and hold until after the next one.
-Each bit is retimed by a static latch that is open while CLK is low, so DOUT, the direct-path
+The comparators decide shortly after the rising edge and hold until after the next one. Each
+bit is retimed by a static latch that is open while CLK is low, so DOUT, the direct-path
 selects and the DAC selects all move on the falling edge, half a period after sampling.
 
-The latch writes the bit and its complement into two nodes at once, through equal
-transmission gates, and drives each output from one inverter on one of these nodes. A pair of
-half-size cross-coupled inverters between the outputs pulls their crossing together. The
-transmission gates' NMOS opens with CLKB and their PMOS one inverter later with CLKD, so the
-node that falls moves first, and a rising select always leads the falling one by about the
-same time. The two switches of a DAC unit therefore overlap briefly in both directions of a
-commutation (make before break), which keeps the unit's transient the same for a rising and
-a falling code. The first cut took U through two inverters and UB through one. At tt, U then
-crossed VDD/2 37 ps after UB when it rose and 68 ps after UB when it fell, a break in one
-direction and an overlap in the other. Now U leads UB by 28 to 29 ps when it rises and lags
-it by 33 to 35 ps when it falls, on every unit (a copy of `clocking_tb` at tt that measures
-the crossing times). CLKD comes from a 4 µm inverter, because its delay after CLKB sets
-the overlap.
+Every latch in the block is a transmission-gate latch whose nodes are held by weak inverters
+(`rt_keep`, 0.15 µm by 0.5 µm), which any gate that drives the node overrides, so no keeper
+needs a clock. The gates' NMOS opens with CLKB and their PMOS one inverter later with CLKD, so
+a node that falls moves first. Three subcircuits are built this way:
+
+| Subcircuit | Structure | Used for | Transistors |
+|---|---|---|---|
+| `rt_hold` | two gates write a bit and its complement into two nodes at once, a weak cross-coupled pair holds them | direct-path selects P, PB | 8 |
+| `rt_latch` | `rt_hold` with one inverter on each node | DAC selects U, UB | 12 |
+| `rt_flop` | two single-ended latches in a row, the first open while CLK is low | DWA pointer | 12 |
+
+Each DAC unit takes U and UB from an `rt_latch`, behind one inverter that forms the complement
+of the rotated bit. Both held nodes are written at once and each select comes one inverter
+after one of them, so a rising select always leads the falling one by about the same time. The
+two switches of a DAC unit therefore overlap briefly in both directions of a commutation (make
+before break), which keeps the unit's transient the same for a rising and a falling code. CLKD
+comes from a 4 µm inverter, because its delay after CLKB sets the overlap. The table gives the
+lead over all 45 commutations of the three units in `clocking_tb`, from a copy of the bench
+that writes the waveforms, with the decision at 1.1 ns.
+
+| Corner | Lead when U rises, ps | Lead when U falls, ps | CLK falling to U at VDD/2, ps |
+|---|---|---|---|
+| tt | 32 to 34 | 40 to 43 | 353 to 390 |
+| ss_hot | 40 to 43 | 57 to 61 | 532 to 582 |
+| ss_cold | 35 to 38 | 54 to 57 | 552 to 596 |
+| ff_cold | 25 to 27 | 28 to 31 | 244 to 272 |
+
+The lead is longer when U falls, by about 4 ps at ff_cold to 19 ps at ss_cold. The first cut
+reached 28 to 29 and 33 to 35 ps at tt (39 to 41 and 52 to 54 ps at ss_cold) with a
+22-transistor latch (clocked keepers and a half-size cross-coupled pair between the outputs).
+Before that, U came through two inverters and UB through one, and at tt U crossed VDD/2 37 ps
+after UB when it rose and 68 ps after UB when it fell, a break in one direction and an overlap
+in the other.
+
+The direct-path selects P and PB are the held nodes of an `rt_hold` written from the
+comparators' own true and complement outputs, because each drives only two 2 µm switches. With
+no output inverter they move 50 to 210 ps ahead of the DAC selects. When P falls, PB crosses
+VDD/2 7 to 34 ps after it, and when P rises the two cross within 8 ps of each other, so a
+direct-path unit lets go of its nodes for at most a few tens of picoseconds, which the 1.4 ns
+pole of q smooths out. DOUT is one inverter after PB.
 
 The three main units are rotated by data-weighted averaging. A two-bit pointer S names the
-first unit to use. With N ones in the code, unit j is selected when (j - S) mod 3 < N, and
-the pointer then moves to (S + N) mod 3. The pointer flops change on the rising edge, so the
+first unit to use. With N ones in the code, unit j is selected when (j - S) mod 3 < N, and the
+pointer then moves to (S + N) mod 3. The pointer flops change on the rising edge, so the
 rotation network is steady while the unit latches are open. There is no reset pin, so the
 unused pointer state 3 behaves like state 0 and leads back into the rotation.
 
-`clocking_tb` feeds 24 codes, reads the pointer from the first cycle and checks every DAC
-select, its complement and DOUT in every cycle (216 checks).
+The block holds 178 transistors, against 308 in the first cut, in which all ten latches were
+the 22-transistor latch. At tt, `mod_dc_fast` took 10.8 CPU-minutes against 12.5 with the
+first-cut latch, both on a shared machine, and `clocking_tb` takes 46 CPU-s for its two
+transients, where the first cut's single transient took 37 CPU-s.
+
+| Part | First cut | Now |
+|---|---|---|
+| Clock drive (CLKB, CLKD, CLKQ) | 6 | 6 |
+| RATE and TRIM buffers | 16 | 16 |
+| Retiming of DOUT and the direct-path selects | 72 | 30 |
+| DWA pointer flops | 88 | 24 |
+| Pointer decode, N mod 3, next pointer and rotation | 60 | 60 |
+| DAC select latches and their input inverters | 66 | 42 |
+| Total | 308 | 178 |
+
+### Testbench
+
+`clocking_tb` feeds 24 codes from PWL sources through 100 Ω with 0.2 ns edges, once with the
+decision 1.1 ns and once 2.35 ns after the rising edge, which are the ends of the comparators'
+decision time. It reads the pointer from the first cycle and checks every DAC select, its
+complement and DOUT twice a cycle, 15 ns after the falling edge and again 1.25 ns before the
+next one, 864 checks in all. The second check fails when a latch lets the next decision through
+before it closes, so the early decision tests the hold margin and the late one the settling of
+the rotation before the falling edge. Copies of the bench with earlier decisions fail at 0.1 ns
+after the edge at tt, ss_hot and ss_cold and pass at 0.2 ns, and at ff_cold pass at 0.1 ns, so
+the hold margin is about 0.9 ns. The first-cut latch failed at 0.2 ns at ss_cold. The bench
+also finds no failure at the crossings ff_hot_low, ss_bcs_cold and ff_wcs_hot (`signoff sim -j
+2 benches/crossings.toml clocking_tb --corner ff_hot_low,ss_bcs_cold,ff_wcs_hot --samples 0`).
 
 ## Loop delay
 
@@ -123,7 +176,7 @@ q at the same time. With the first-cut comparator, q dips by up to 120 mV for ab
 nanosecond after the falling edge in cycles decided at code 3, more than twice the 53 mV step.
 
 The table gives both figures from short runs of the modulator deck, with the network, DAC and
-adder for 0.52 Ts, this retiming, the first-cut comparator and ladder, and the core from its
+adder for 0.52 Ts, the first-cut retiming latch, comparator and ladder, and the core from its
 schematic. A short run is `mod_dc_fast.sp` or `mod_dc_slow.sp` with `settle=40 cycles=20`
 (4 or 5 falling steps at half-scale DC input), and it runs as `signoff sim CONFIG short_fast
 --corner CORNER` (`short_slow` at 8 MS/s). CONFIG is a copy of `signoff/zebdualrate.toml` whose
@@ -146,6 +199,22 @@ about the same time in nanoseconds. Every residual is within ±0.012 Ts. The dir
 on q is 51 to 52 mV at 16 MS/s and 53 mV at 8 MS/s. With the coefficients for 0.53 Ts the
 same runs gave delays within 0.001 Ts of these (ss_cold at 8 MS/s was not run), and against
 0.53 the slow rate was 0.018 to 0.022 Ts short, so ff_cold at 8 MS/s missed the budget.
+
+With the lean latches the whole `mod_dc_fast` deck (extracted core, revised comparator, 256
+decoded cycles) gave the figures below, from `signoff sim -j 2 signoff/zebdualrate.toml
+mod_dc_fast --corner CORNER`. The last row is the same deck on a copy with the first-cut latch.
+At tt the lean latches shorten the delay by 0.001 Ts to the DAC select and by 0.002 Ts to q,
+because the DAC selects move about 70 ps earlier and the direct-path selects, which no longer
+have an output inverter, 90 to 140 ps earlier. The 8 MS/s deck was not run with the lean
+latches.
+
+| Corner, 16 MS/s | `loop_delay_ts` | `loop_delay_q_ts` | DC error, % FS | Supply current, mA |
+|---|---|---|---|---|
+| tt | 0.507 | 0.518 | 0.26 | 0.315 |
+| ss_hot | 0.511 | 0.520 | 0.26 | 0.348 |
+| ss_cold | 0.510 | 0.519 | 0.26 | 0.188 |
+| ff_cold | 0.505 | 0.515 | 0.00 | 0.317 |
+| tt, first-cut latch | 0.508 | 0.520 | 0.26 | 0.317 |
 
 The first-cut adder, with every resistor twice as long, was run the same way at tt and ss_hot
 at 16 MS/s, with the 2 ns step limit that the deck had then and an earlier state of the
