@@ -200,21 +200,23 @@ on q is 51 to 52 mV at 16 MS/s and 53 mV at 8 MS/s. With the coefficients for 0.
 same runs gave delays within 0.001 Ts of these (ss_cold at 8 MS/s was not run), and against
 0.53 the slow rate was 0.018 to 0.022 Ts short, so ff_cold at 8 MS/s missed the budget.
 
-With the lean latches the whole `mod_dc_fast` deck (extracted core, revised comparator, 256
+With the lean latches the whole-modulator DC decks (extracted core, revised comparator, 256
 decoded cycles) gave the figures below, from `signoff sim -j 2 signoff/zebdualrate.toml
-mod_dc_fast --corner CORNER`. The last row is the same deck on a copy with the first-cut latch.
-At tt the lean latches shorten the delay by 0.001 Ts to the DAC select and by 0.002 Ts to q,
-because the DAC selects move about 70 ps earlier and the direct-path selects, which no longer
-have an output inverter, 90 to 140 ps earlier. The 8 MS/s deck was not run with the lean
-latches.
+mod_dc_fast --corner CORNER` (`mod_dc_slow` at 8 MS/s). The last row is the same deck on a copy
+with the first-cut latch. At tt the lean latches shorten the delay by 0.001 Ts to the DAC
+select and by 0.002 Ts to q, because the DAC selects move about 70 ps earlier and the
+direct-path selects, which no longer have an output inverter, 90 to 140 ps earlier. The 8 MS/s
+deck was not run at ss_hot and ss_cold.
 
-| Corner, 16 MS/s | `loop_delay_ts` | `loop_delay_q_ts` | DC error, % FS | Supply current, mA |
+| Corner, rate | `loop_delay_ts` | `loop_delay_q_ts` | DC error, % FS | Supply current, mA |
 |---|---|---|---|---|
-| tt | 0.507 | 0.518 | 0.26 | 0.315 |
-| ss_hot | 0.511 | 0.520 | 0.26 | 0.348 |
-| ss_cold | 0.510 | 0.519 | 0.26 | 0.188 |
-| ff_cold | 0.505 | 0.515 | 0.00 | 0.317 |
-| tt, first-cut latch | 0.508 | 0.520 | 0.26 | 0.317 |
+| tt, 16 MS/s | 0.507 | 0.518 | 0.26 | 0.315 |
+| ss_hot, 16 MS/s | 0.511 | 0.520 | 0.26 | 0.348 |
+| ss_cold, 16 MS/s | 0.510 | 0.519 | 0.26 | 0.188 |
+| ff_cold, 16 MS/s | 0.505 | 0.515 | 0.00 | 0.317 |
+| tt, 8 MS/s | 0.504 | 0.509 | 0.26 | 0.179 |
+| ff_cold, 8 MS/s | 0.502 | 0.508 | 0.52 | 0.179 |
+| tt, 16 MS/s, first-cut latch | 0.508 | 0.520 | 0.26 | 0.317 |
 
 The first-cut adder, with every resistor twice as long, was run the same way at tt and ss_hot
 at 16 MS/s, with the 2 ns step limit that the deck had then and an earlier state of the
