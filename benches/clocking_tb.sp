@@ -6,8 +6,9 @@ VDD vdd 0 {vdd}
 VREF vrefs 0 {vref}
 RREF vrefs vref 10
 
-* clock, 50 ohm, 200 ps edges, rising at k T
-VCLK clks 0 PULSE(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
+* clock, 50 ohm, rising at k T
+.param clock_period=62.5n clock_start=0
+.include clock.inc
 RCLK clks clk 50
 * clock pin wire and pad
 XCPAD clk 0 cparasitic c=50f
@@ -49,8 +50,9 @@ VYP yp 0 0.5
 VYN yn 0 0.5
 XCL clkq 0 cparasitic c=60f
 
-* step limit: a quarter of a clock edge at most (design failure notes)
-.tran 1n 1550n 0 0.5n
+* the clock keeps its edge breakpoints, and the step limit is the other benches' (design
+* failure notes)
+.tran 1n 1550n 0 2n
 .save v(vdd) v(u0) v(u1) v(u2) v(ub0) v(ub1) v(ub2) v(dout0) v(dout1) v(dout2) v(p0) v(pb0) v(clk) v(u0)
 
 .control

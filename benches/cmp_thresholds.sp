@@ -29,10 +29,10 @@ XCWB clkb 0 cparasitic c=15f
 XCWQ clkq 0 cparasitic c=20f
 
 * The rest of the CLKB load in the clocking block as gate-only devices: the
-* CLKD inverter and the clock gates of ten latches, 14u of NMOS and 20u of
-* PMOS in all. This must follow the clocking block.
-XLBN 0 clkb 0 0 sg13_lv_nmos w=14u l=0.13u ng=14
-XLBP vdd clkb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=20
+* CLKD inverter and the clock gates of six latches and two flops, 11u of NMOS
+* and 10u of PMOS in all. This must follow the clocking block.
+XLBN 0 clkb 0 0 sg13_lv_nmos w=11u l=0.13u ng=11
+XLBP vdd clkb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10
 
 * OTA stand-in at the 0.5 V output common mode. 1.2k is the largest
 * closed-loop output impedance of the OTA in its network at tt (near 100 MHz).
