@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""SNDR of the coherent tone in a modulator's DOUT record, with a Hann window."""
+"""SNDR of the tone in a modulator's DOUT record: a sine fit for the tone, a Hann spectrum for the error."""
 
 import argparse
 import math
@@ -20,6 +20,9 @@ BAND_HZ = {rate: sample_rate // (2 * OSR) for rate, sample_rate in SAMPLE_RATE_H
 # bins 0 and 1 hold DC and its Hann leakage
 FIRST_BAND_BIN = 2
 
+# Gauss-Newton steps of the sine fit; it settles in three or four from the interpolated start
+FIT_ITERATIONS = 20
+
 # Fewer bins than this leave only a handful of error bins beside the tone and DC.
 MINIMUM_BAND_BINS = 8
 
@@ -36,6 +39,46 @@ def levels(ones):
 def hann(length):
     # periodic form: a coherent tone then lands in exactly three bins
     return 0.5 - 0.5 * numpy.cos(2 * numpy.pi * numpy.arange(length) / length)
+
+
+def interpolated_bin(magnitude, peak):
+    """Tone frequency in bins from the Hann magnitudes at the peak bin and its larger neighbour."""
+    side = 1 if magnitude[peak + 1] >= magnitude[peak - 1] else -1
+    ratio = magnitude[peak + side] / magnitude[peak]
+    return peak + side * (2 * ratio - 1) / (ratio + 1)
+
+
+def fit_sine(samples, window, start_bin):
+    """Four-parameter least-squares fit of a sine and an offset, weighted by the window.
+
+    Returns the amplitude, the frequency in bins of the record and the fitted waveform. The
+    weight keeps the shaped noise far outside the band out of the fit, as the window keeps it
+    out of the spectrum. Time is counted from the middle of the record, so that frequency and
+    phase are nearly independent.
+    """
+    count = len(samples)
+    time = (numpy.arange(count) - (count - 1) / 2) / count
+    weight = numpy.sqrt(window)
+
+    def solve(columns):
+        return numpy.linalg.lstsq(columns * weight[:, None], samples * weight, rcond=None)[0]
+
+    def basis(frequency):
+        angle = 2 * numpy.pi * frequency * time
+        return numpy.stack([numpy.cos(angle), numpy.sin(angle), numpy.ones(count)], axis=1)
+
+    frequency = start_bin
+    cosine, sine, _ = solve(basis(frequency))
+    for _ in range(FIT_ITERATIONS):
+        columns = basis(frequency)
+        slope = 2 * numpy.pi * time * (sine * columns[:, 0] - cosine * columns[:, 1])
+        cosine, sine, _, step = solve(numpy.column_stack([columns, slope]))
+        frequency += step
+        if abs(step) < 1e-9:
+            break
+    columns = basis(frequency)
+    coefficients = solve(columns)
+    return math.hypot(coefficients[0], coefficients[1]), frequency, columns @ coefficients
 
 
 def band_edge_bin(samples, sample_rate_hz, band_hz):
@@ -61,20 +104,26 @@ def analyse(samples, sample_rate_hz, band_hz, tone_bin=None):
     spectrum = numpy.fft.rfft(samples * window)
 
     # one-sided power a bin, scaled so that a sine of amplitude A sums to A^2/2 over its bins
-    power = 2 * numpy.abs(spectrum) ** 2 / (count * numpy.sum(window ** 2))
+    scale = 2 / (count * numpy.sum(window ** 2))
+    power = scale * numpy.abs(spectrum) ** 2
 
     band = numpy.arange(FIRST_BAND_BIN, edge + 1)
+    peak = int(band[numpy.argmax(power[band])])
     if tone_bin is None:
-        tone_bin = int(band[numpy.argmax(power[band])])
+        tone_bin = peak
     if not FIRST_BAND_BIN < tone_bin <= edge:
         raise SpectrumError(f"no tone in band: bin {tone_bin} lies outside bins {FIRST_BAND_BIN + 1} to {edge}")
-    if power[tone_bin] < numpy.max(power[band]):
-        raise SpectrumError(f"no tone at bin {tone_bin}: bin {int(band[numpy.argmax(power[band])])} is larger")
+    if abs(peak - tone_bin) > 1:
+        raise SpectrumError(f"no tone at bin {tone_bin}: bin {peak} is larger")
 
-    tone_bins = [tone_bin - 1, tone_bin, tone_bin + 1]
-    error_bins = [k for k in band if k not in tone_bins]
-    signal = float(numpy.sum(power[tone_bins]))
-    error = float(numpy.sum(power[error_bins]))
+    # A tone off a bin centre spreads past three Hann bins, so it is fitted and taken out
+    # of the record before the error is summed over the whole band.
+    amplitude, frequency_bins, tone = fit_sine(samples, window, interpolated_bin(numpy.abs(spectrum), peak))
+    if abs(frequency_bins - peak) > 1:
+        raise SpectrumError(f"no tone in band: the sine fit left bin {peak} for {frequency_bins:.2f}")
+    error_power = scale * numpy.abs(numpy.fft.rfft((samples - tone) * window)) ** 2
+    signal = amplitude ** 2 / 2
+    error = float(numpy.sum(error_power[band]))
     if error <= 0 or signal <= error:
         raise SpectrumError(f"no tone in band: bin {tone_bin} does not stand above the in-band error")
 
@@ -89,6 +138,7 @@ def analyse(samples, sample_rate_hz, band_hz, tone_bin=None):
     return {
         "sndr_db": tone_dbfs - inband_error_db,
         "tone_bin": tone_bin,
+        "tone_cycles": frequency_bins,
         "tone_dbfs": tone_dbfs,
         "inband_error_db": inband_error_db,
         "inband_error_power": error,

@@ -44,6 +44,32 @@ def test_sine_in_white_noise_gives_its_sndr():
     assert result["inband_error_db"] == pytest.approx(10 * math.log10(2 * sigma ** 2 * share), abs=0.3)
 
 
+@pytest.mark.parametrize("offset", [0.3, 0.5, -0.17])
+def test_tone_off_a_bin_centre_gives_its_sndr(offset):
+    amplitude, target_db = 0.5, 60.0
+    edge = SAMPLES * sndr.BAND_HZ["fast"] // FAST
+    share = 2 * (edge - sndr.FIRST_BAND_BIN + 1) / SAMPLES
+    sigma = math.sqrt(amplitude ** 2 / 2 / 10 ** (target_db / 10) / share)
+    tone = amplitude * numpy.sin(2 * numpy.pi * (TONE_BIN + offset) * numpy.arange(SAMPLES) / SAMPLES + 1.1)
+
+    result = sndr.analyse(tone + white_noise(sigma, seed=8), FAST, sndr.BAND_HZ["fast"])
+    assert result["tone_cycles"] == pytest.approx(TONE_BIN + offset, abs=0.01)
+    assert result["sndr_db"] == pytest.approx(target_db, abs=0.3)
+    assert result["tone_dbfs"] == pytest.approx(20 * math.log10(amplitude), abs=0.01)
+
+
+def test_ideal_loop_off_a_bin_centre_reads_as_on_it():
+    # the review's case: -6 dBFS, 0.3 of a bin off, where three Hann bins read 23 dB
+    cycles, settle, tone_bin = 8192, 64, ideal_loop.band_fifth_bin(8192)
+    readings = []
+    for offset in (0.0, 0.3):
+        index = numpy.arange(settle + cycles)
+        ones, _ = ideal_loop.run_loop(0.5 * numpy.sin(2 * numpy.pi * (tone_bin + offset) * index / cycles + 0.4))
+        readings.append(sndr.analyse(sndr.levels(ones[settle:]), FAST, sndr.BAND_HZ["fast"])["sndr_db"])
+    assert readings[0] > 51
+    assert readings[1] == pytest.approx(readings[0], abs=1.5)
+
+
 def test_levels_have_the_right_sign_and_scale():
     assert sndr.levels([0, 1, 2, 3]) == pytest.approx([-1, -1 / 3, 1 / 3, 1])
 
