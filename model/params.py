@@ -14,18 +14,26 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# run as a file from the project root, the package lives one folder up
+sys.path.insert(0, str(ROOT))
+from model import run_model as runner  # noqa: E402
+from model.ideal_loop import band_fifth_bin  # noqa: E402
+from scripts.sndr import SpectrumError, analyse_record  # noqa: E402
+
 BENCHES = ROOT / "benches"
 DECKS = BENCHES / "model"
 
 RATES = {"fast": {"rate": 1, "period_s": 62.5e-9, "band_hz": 500e3},
          "slow": {"rate": 0, "period_s": 125e-9, "band_hz": 250e3}}
 
-# the specification's sigma limits, drawn once with a fixed seed in the model
+# the specification's sigma limits, drawn afresh for each model record
 COMPARATOR_OFFSET_SIGMA_V = 0.010
 DAC_UNIT_SIGMA = 0.005
-MISMATCH_SEED = 1
-NOISE_SEED = 1
+MISMATCH_DRAWS = 10
 MODEL_CYCLES = 8192
+MODEL_SETTLE = 64
+MINUS_6_DBFS = 10 ** (-6 / 20)
 
 # falling code steps that the delay to q is averaged over, at least
 MINIMUM_DELAY_STEPS = 3
@@ -491,22 +499,45 @@ def summary(parameters, results):
 
 # the model
 
+def model_stimulus(rate, draw):
+    """Stimulus of the model record with mismatch draw 1, 2 ...: its own noise seed and tone phase."""
+    tone_cycles = band_fifth_bin(MODEL_CYCLES)
+    return {
+        "cycles": MODEL_CYCLES, "settle": MODEL_SETTLE, "amplitude": MINUS_6_DBFS,
+        "tone_hz": tone_cycles / (MODEL_CYCLES * RATES[rate]["period_s"]), "tone_cycles": tone_cycles,
+        "phase": (draw - 1) * 360.0 / MISMATCH_DRAWS, "dc": 0.0, "input_fs": MINUS_6_DBFS,
+        "noise": True, "seed": draw, "mismatch": True, "mismatch_seed": draw, "steps": 8,
+    }
+
+
 def run_model(parameters_path, rate, workdir):
-    """SNDR of the model at -6 dBFS, a fifth of the band, with noise and the fixed mismatch draw."""
+    """SNDR of the model at -6 dBFS, a fifth of the band, with noise, over the mismatch draws.
+
+    The records run one after another from one compile. Returns the SNDR of each draw and
+    the SNDR of the power means of tone and error over all of them.
+    """
     folder = workdir / f"model_{rate}"
-    record = folder / "dout.txt"
-    command = [sys.executable, str(ROOT / "model" / "run_model.py"), "--params", str(parameters_path),
-               "--rate", rate, "--cycles", str(MODEL_CYCLES), "--noise", "on", "--seed", str(NOISE_SEED),
-               "--mismatch", "on", "--mismatch-seed", str(MISMATCH_SEED), "--workdir", str(folder),
-               "--record", str(record)]
-    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    if result.returncode != 0:
-        raise ExtractionError(f"model/run_model.py failed at {rate} ({result.returncode}):\n{result.stdout}{result.stderr}")
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "sndr.py"), "--record", str(record), "--rate", rate],
-                            capture_output=True, text=True, cwd=ROOT)
-    if result.returncode != 0:
-        raise ExtractionError(f"scripts/sndr.py failed at {rate} ({result.returncode}):\n{result.stdout}{result.stderr}")
-    return figures(result.stdout, ["sndr_db"], f"sndr at {rate}")["sndr_db"]
+    readings, signal, error = [], 0.0, 0.0
+    try:
+        _, image = runner.prepare(parameters_path, rate, folder)
+        for draw in range(1, MISMATCH_DRAWS + 1):
+            text, _ = runner.run_record(image, model_stimulus(rate, draw), folder / f"dout_{draw:02d}.txt")
+            result = analyse_record(text, rate)
+            readings.append(result["sndr_db"])
+            signal += 0.5 * 10 ** (result["tone_dbfs"] / 10)
+            error += result["inband_error_power"]
+    except (runner.ModelError, SpectrumError) as failure:
+        raise ExtractionError(f"the model at {rate}: {failure}") from None
+    return readings, 10 * math.log10(signal / error)
+
+
+def model_rows(parameters_path, workdir):
+    """The model rows in both rates: the worst draw, with the power mean beside it."""
+    for rate in RATES:
+        readings, mean = run_model(parameters_path, rate, workdir)
+        print(f"model {rate}: mismatch draws 1 to {len(readings)}: " + " ".join(f"{value:.2f}" for value in readings))
+        print(f"sndr_{rate}_db = {min(readings):.2f}")
+        print(f"sndr_{rate}_mean_db = {mean:.2f}")
 
 
 def environment(name):
@@ -520,11 +551,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("--no-model", action="store_true", help="write params.json and stop")
+    parser.add_argument("--model-only", metavar="PARAMS",
+                        help="run only the model rows from this parameter file, in --workdir")
+    parser.add_argument("--workdir", default="build/model/rows", help="folder for --model-only")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
     try:
+        if args.model_only:
+            model_rows(Path(args.model_only).resolve(), Path(args.workdir).resolve())
+            return 0
+
         workdir = Path(environment("SIGNOFF_DIR")).resolve()
         header = Path(environment("SIGNOFF_HEADER")).resolve()
         netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
@@ -545,8 +583,7 @@ def main(argv=None):
         if args.no_model:
             return 0
 
-        for rate in RATES:
-            print(f"sndr_{rate}_db = {run_model(parameters_path, rate, workdir):.2f}")
+        model_rows(parameters_path, workdir)
     except ExtractionError as error:
         print(f"params: {error}", file=sys.stderr)
         return 1

@@ -220,3 +220,33 @@ def test_deck_with_a_missing_include_fails(tmp_path):
     netlist.write_text(".subckt core A B\n.ends core\n")
     with pytest.raises(ExtractionError, match="missing"):
         params.assemble_deck(deck, tmp_path / "header.spice", netlist)
+
+
+# model rows over the mismatch draws
+
+def test_each_draw_has_its_own_seeds_and_phase():
+    stimuli = [params.model_stimulus("fast", draw) for draw in range(1, params.MISMATCH_DRAWS + 1)]
+    assert params.MISMATCH_DRAWS >= 10
+    assert len({stimulus["mismatch_seed"] for stimulus in stimuli}) == params.MISMATCH_DRAWS
+    assert len({stimulus["seed"] for stimulus in stimuli}) == params.MISMATCH_DRAWS
+    assert len({stimulus["phase"] for stimulus in stimuli}) == params.MISMATCH_DRAWS
+    assert all(stimulus["mismatch"] and stimulus["noise"] for stimulus in stimuli)
+    assert stimuli[0]["tone_hz"] * 62.5e-9 * params.MODEL_CYCLES == pytest.approx(51)
+
+
+def test_model_rows_take_every_draw(tmp_path, monkeypatch):
+    monkeypatch.setattr(params, "MISMATCH_DRAWS", 3)
+    monkeypatch.setattr(params, "MODEL_CYCLES", 1024)
+    readings, mean = params.run_model(params.ROOT / "model" / "nominal.json", "fast", tmp_path)
+
+    records = sorted((tmp_path / "model_fast").glob("dout_*.txt"))
+    assert [record.name for record in records] == ["dout_01.txt", "dout_02.txt", "dout_03.txt"]
+    assert len(set(readings)) == 3
+    assert min(readings) < mean < max(readings)
+
+
+def test_model_rows_fail_with_the_model(tmp_path):
+    broken = tmp_path / "params.json"
+    broken.write_text((params.ROOT / "model" / "nominal.json").read_text().replace('"dc_gain": 1135.0', '"dc_gain": -1'))
+    with pytest.raises(ExtractionError, match="the model at fast"):
+        params.run_model(broken, "fast", tmp_path)
