@@ -34,6 +34,17 @@ module zebdualrate_loop (
   localparam real wz = 2.0 * PI * OTA_ZERO_HZ;
   localparam real r_z = wp2 / wz;
 
+  // Output compression: y follows the linear output through straight segments between the
+  // knots, and is held at the outer knots. Mode SEGMENTS is the held one.
+  localparam integer KNOTS = 13;
+  localparam integer SEGMENTS = KNOTS - 1;
+  localparam integer MODES = SEGMENTS + 1;
+  localparam integer CLIP_MODE = SEGMENTS;
+  real knot_in [0:KNOTS-1];
+  real knot_out [0:KNOTS-1];
+  real segment_gain [0:SEGMENTS-1];
+  real segment_offset [0:SEGMENTS-1];
+
   localparam real wq = 2.0 * PI * ADDER_POLE_HZ;
 
   // The direct-path selects switch early by the adder pole's 50% time, so that the q step
@@ -54,8 +65,8 @@ module zebdualrate_loop (
   // loop state
   real x [0:STATES-1];
   real u [0:INPUTS-1];
-  real dac_source, direct_source, clip_level;
-  integer clipped = 0;
+  real dac_source, direct_source, clip_level, clip_input;
+  integer clipped = 0, segment = SEGMENTS / 2;
   real last_ns, previous_edge_ns, max_step_ns;
 
   // OTA output extremes and clipped steps over the recorded cycles
@@ -76,7 +87,7 @@ module zebdualrate_loop (
   real probe_u [0:INPUTS-1];
   real probe_dx [0:STATES-1];
 
-  task automatic slope(input integer clip_mode);
+  task automatic slope(input integer mode);
     real vg, va, x1, x2, q, vin, edac, vdp, y, dx1, dx2, dy, i_g, i_a, det;
     vg = probe_x[VG];
     va = probe_x[VA];
@@ -90,13 +101,13 @@ module zebdualrate_loop (
     // OTA, y = -A(s) vg
     dx1 = -wp1 * x1 - A0 * wp1 * vg;
     dx2 = wp2 * (x1 - x2);
-    if (clip_mode) begin
+    if (mode == CLIP_MODE) begin
       y = probe_u[CLIP];
       dx2 = 0.0;
       dy = 0.0;
     end else begin
-      y = x2 - r_z * (x1 - x2);
-      dy = (1.0 + r_z) * dx2 - r_z * dx1;
+      y = segment_gain[mode] * (x2 - r_z * (x1 - x2)) + probe_u[CLIP];
+      dy = segment_gain[mode] * ((1.0 + r_z) * dx2 - r_z * dx1);
     end
 
     // resistor currents into g and a, and the C2 current from the OTA output
@@ -124,14 +135,14 @@ module zebdualrate_loop (
   localparam integer SIZE = STATES + INPUTS;
   real system_matrix [0:STATES-1][0:SIZE-1];
 
-  task automatic build_system(input integer clip_mode);
+  task automatic build_system(input integer mode);
     integer i, j;
     for (j = 0; j < SIZE; j = j + 1) begin
       for (i = 0; i < STATES; i = i + 1)
         probe_x[i] = (i == j) ? 1.0 : 0.0;
       for (i = 0; i < INPUTS; i = i + 1)
         probe_u[i] = (STATES + i == j) ? 1.0 : 0.0;
-      slope(clip_mode);
+      slope(mode);
       for (i = 0; i < STATES; i = i + 1)
         system_matrix[i][j] = probe_dx[i];
     end
@@ -141,9 +152,9 @@ module zebdualrate_loop (
   // Taylor series. The top rows hold the state transition and the input integral.
   localparam integer SLOTS = 8;
   integer slot_key [0:SLOTS-1];
-  integer slot_used [0:SLOTS-1][0:1];
-  real transition [0:SLOTS*2*STATES*STATES-1];
-  real input_gain [0:SLOTS*2*STATES*INPUTS-1];
+  integer slot_used [0:SLOTS-1][0:MODES-1];
+  real transition [0:SLOTS*MODES*STATES*STATES-1];
+  real input_gain [0:SLOTS*MODES*STATES*INPUTS-1];
   real slot_step_s [0:SLOTS-1];
   real noise_sigma [0:SLOTS-1];
   integer slots = 0;
@@ -165,10 +176,10 @@ module zebdualrate_loop (
       end
   endtask
 
-  task automatic propagator(input integer slot, input integer clip_mode, input real h_s);
+  task automatic propagator(input integer slot, input integer mode, input real h_s);
     integer i, j, term, squarings;
     real norm, column, scale;
-    build_system(clip_mode);
+    build_system(mode);
 
     for (i = 0; i < SIZE; i = i + 1)
       for (j = 0; j < SIZE; j = j + 1)
@@ -216,16 +227,16 @@ module zebdualrate_loop (
 
     for (i = 0; i < STATES; i = i + 1) begin
       for (j = 0; j < STATES; j = j + 1)
-        transition[((slot * 2 + clip_mode) * STATES + i) * STATES + j] = sum[i][j];
+        transition[((slot * MODES + mode) * STATES + i) * STATES + j] = sum[i][j];
       for (j = 0; j < INPUTS; j = j + 1)
-        input_gain[((slot * 2 + clip_mode) * STATES + i) * INPUTS + j] = sum[i][STATES + j];
+        input_gain[((slot * MODES + mode) * STATES + i) * INPUTS + j] = sum[i][STATES + j];
     end
-    slot_used[slot][clip_mode] = 1;
+    slot_used[slot][mode] = 1;
   endtask
 
   // slot for a step length, keyed in femtoseconds
   function automatic integer find_slot(input real h_ns);
-    integer key, slot;
+    integer key, slot, mode;
     key = $rtoi(h_ns * 1.0e6 + 0.5);
     for (slot = 0; slot < slots; slot = slot + 1)
       if (slot_key[slot] == key)
@@ -234,8 +245,8 @@ module zebdualrate_loop (
       $fatal(1, "zebdualrate_loop: more than %0d step lengths, the clock is not periodic", SLOTS);
     slot_key[slots] = key;
     slot_step_s[slots] = h_ns * 1.0e-9;
-    slot_used[slots][0] = 0;
-    slot_used[slots][1] = 0;
+    for (mode = 0; mode < MODES; mode = mode + 1)
+      slot_used[slots][mode] = 0;
     // white noise held over a step: one-sided density S needs a variance of S/(2h)
     noise_sigma[slots] = $sqrt(NOISE_INPUT_V2_PER_HZ / (2.0 * h_ns * 1.0e-9));
     slots = slots + 1;
@@ -256,19 +267,20 @@ module zebdualrate_loop (
       + input_gain[g + 4 * row + 2] * u[2] + input_gain[g + 4 * row + 3] * u[3];
 
   task automatic step(input integer slot);
-    integer t, g;
-    real y;
+    integer t, g, mode;
+    real y, linear;
     u[VIN] = VREF_V * dc;
     if (noise_on)
       u[VIN] = u[VIN] + noise_sigma[slot] * $dist_normal(noise_seed, 0, 1000000) * 1.0e-6;
     u[DAC] = dac_source;
     u[DIRECT] = direct_source;
-    u[CLIP] = clip_level;
+    u[CLIP] = clipped ? clip_level : segment_offset[segment];
 
-    if (!slot_used[slot][clipped])
-      propagator(slot, clipped, slot_step_s[slot]);
-    t = (slot * 2 + clipped) * STATES * STATES;
-    g = (slot * 2 + clipped) * STATES * INPUTS;
+    mode = clipped ? CLIP_MODE : segment;
+    if (!slot_used[slot][mode])
+      propagator(slot, mode, slot_step_s[slot]);
+    t = (slot * MODES + mode) * STATES * STATES;
+    g = (slot * MODES + mode) * STATES * INPUTS;
     `PROPAGATE_ROW(0)
     `PROPAGATE_ROW(1)
     `PROPAGATE_ROW(2)
@@ -284,19 +296,25 @@ module zebdualrate_loop (
     x[5] = next[5];
     x[6] = next[6];
 
-    // output limit, checked at the end of every step
+    // compression segment and output limit, checked at the end of every step
     if (clipped) begin
-      x[X2] = (clip_level + r_z * x[X1]) / (1.0 + r_z);
+      x[X2] = (clip_input + r_z * x[X1]) / (1.0 + r_z);
     end else begin
-      y = x[X2] - r_z * (x[X1] - x[X2]);
-      if (y > OTA_OUTPUT_LIMIT_V || y < -OTA_OUTPUT_LIMIT_V) begin
-        clip_level = (y > 0.0) ? OTA_OUTPUT_LIMIT_V : -OTA_OUTPUT_LIMIT_V;
+      linear = x[X2] - r_z * (x[X1] - x[X2]);
+      if (linear > knot_in[KNOTS-1] || linear < knot_in[0]) begin
+        clip_input = (linear > 0.0) ? knot_in[KNOTS-1] : knot_in[0];
+        clip_level = (linear > 0.0) ? knot_out[KNOTS-1] : knot_out[0];
         clipped = 1;
-        x[X2] = (clip_level + r_z * x[X1]) / (1.0 + r_z);
+        x[X2] = (clip_input + r_z * x[X1]) / (1.0 + r_z);
+      end else begin
+        while (linear > knot_in[segment + 1])
+          segment = segment + 1;
+        while (linear < knot_in[segment])
+          segment = segment - 1;
       end
     end
 
-    y = clipped ? clip_level : x[X2] - r_z * (x[X1] - x[X2]);
+    y = clipped ? clip_level : segment_gain[segment] * (x[X2] - r_z * (x[X1] - x[X2])) + segment_offset[segment];
     if (y > output_high)
       output_high = y;
     if (y < output_low)
@@ -315,10 +333,12 @@ module zebdualrate_loop (
       probe_u[i] = u[i];
     probe_u[DAC] = dac_source;
     probe_u[DIRECT] = direct_source;
-    slope(0);
+    slope(SEGMENTS / 2);
     dy = (1.0 + r_z) * probe_dx[X2] - r_z * probe_dx[X1];
-    if (clip_level > 0.0 ? dy < 0.0 : dy > 0.0)
+    if (clip_level > 0.0 ? dy < 0.0 : dy > 0.0) begin
       clipped = 0;
+      segment = (clip_level > 0.0) ? SEGMENTS - 1 : 0;
+    end
   endtask
 
   // integrate from the last event to now
@@ -378,6 +398,42 @@ module zebdualrate_loop (
       $fatal(1, "zebdualrate_loop: DAC select at %g s and direct-path select at %g s must fall within one period",
              DELAY_DAC_S, DIRECT_DELAY_S);
 
+    // compression segments from the knots
+    knot_in[0] = COMPRESSION_INPUT_V_0;
+    knot_in[1] = COMPRESSION_INPUT_V_1;
+    knot_in[2] = COMPRESSION_INPUT_V_2;
+    knot_in[3] = COMPRESSION_INPUT_V_3;
+    knot_in[4] = COMPRESSION_INPUT_V_4;
+    knot_in[5] = COMPRESSION_INPUT_V_5;
+    knot_in[6] = COMPRESSION_INPUT_V_6;
+    knot_in[7] = COMPRESSION_INPUT_V_7;
+    knot_in[8] = COMPRESSION_INPUT_V_8;
+    knot_in[9] = COMPRESSION_INPUT_V_9;
+    knot_in[10] = COMPRESSION_INPUT_V_10;
+    knot_in[11] = COMPRESSION_INPUT_V_11;
+    knot_in[12] = COMPRESSION_INPUT_V_12;
+    knot_out[0] = COMPRESSION_OUTPUT_V_0;
+    knot_out[1] = COMPRESSION_OUTPUT_V_1;
+    knot_out[2] = COMPRESSION_OUTPUT_V_2;
+    knot_out[3] = COMPRESSION_OUTPUT_V_3;
+    knot_out[4] = COMPRESSION_OUTPUT_V_4;
+    knot_out[5] = COMPRESSION_OUTPUT_V_5;
+    knot_out[6] = COMPRESSION_OUTPUT_V_6;
+    knot_out[7] = COMPRESSION_OUTPUT_V_7;
+    knot_out[8] = COMPRESSION_OUTPUT_V_8;
+    knot_out[9] = COMPRESSION_OUTPUT_V_9;
+    knot_out[10] = COMPRESSION_OUTPUT_V_10;
+    knot_out[11] = COMPRESSION_OUTPUT_V_11;
+    knot_out[12] = COMPRESSION_OUTPUT_V_12;
+    for (i = 0; i < SEGMENTS; i = i + 1) begin
+      if (knot_in[i + 1] <= knot_in[i] || knot_out[i + 1] <= knot_out[i])
+        $fatal(1, "zebdualrate_loop: the compression knots must rise");
+      segment_gain[i] = (knot_out[i + 1] - knot_out[i]) / (knot_in[i + 1] - knot_in[i]);
+      segment_offset[i] = knot_out[i] - segment_gain[i] * knot_in[i];
+    end
+    if (knot_in[SEGMENTS / 2] != 0.0 || knot_out[SEGMENTS / 2] != 0.0)
+      $fatal(1, "zebdualrate_loop: the middle compression knot must be at zero");
+
     // one fixed-seed draw of comparator offsets and unit errors
     threshold[0] = THRESHOLD_LOW_V;
     threshold[1] = THRESHOLD_MIDDLE_V;
@@ -403,17 +459,19 @@ module zebdualrate_loop (
     dac_source = dac_voltage(dac_select);
     direct_source = direct_voltage(direct_select);
     clip_level = 0.0;
+    clip_input = 0.0;
 
     // linear system for a look at the network, then stop
     if ($test$plusargs("system")) begin
-      build_system(0);
+      build_system(SEGMENTS / 2);
       for (i = 0; i < STATES; i = i + 1) begin
         $write("system %0d", i);
         for (j = 0; j < SIZE; j = j + 1)
           $write(" %.17e", system_matrix[i][j]);
         $write("\n");
       end
-      $display("output %.17e %.17e %.17e %.17e %.17e %.17e %.17e", 0.0, 0.0, -r_z, 1.0 + r_z, 0.0, 0.0, 0.0);
+      $display("output %.17e %.17e %.17e %.17e %.17e %.17e %.17e", 0.0, 0.0, -r_z * segment_gain[SEGMENTS / 2],
+               (1.0 + r_z) * segment_gain[SEGMENTS / 2], 0.0, 0.0, 0.0);
       $finish;
     end
   end

@@ -41,6 +41,9 @@ MINIMUM_DELAY_STEPS = 3
 # the incremental gain at which the OTA counts as no longer following, against its gain at y = 0
 OUTPUT_LIMIT_GAIN_SHARE = 0.1
 
+# output levels of the compression knots on each side, as shares of the output limit
+COMPRESSION_SHARES = (0.3, 0.5, 0.65, 0.8, 0.9, 1.0)
+
 NOISE_LABEL = ("estimate from .noise of the network, DAC legs and OTA in the loop, referred to VIN "
                "and averaged over the band; the transistors are silent in transient")
 
@@ -268,6 +271,38 @@ def output_limit(current, output, summing, share=OUTPUT_LIMIT_GAIN_SHARE):
     return min(limits)
 
 
+def compression_knots(current, output, limit, shares=COMPRESSION_SHARES):
+    """Knots of the OTA's output compression as (linear output, output) pairs, negative side first.
+
+    The linear output is what the OTA would give with its gain at y = 0 held, taken from the
+    swept current, so each knot pairs it with the output that the transistors reach at the
+    same current. The knots lie at the given shares of the output limit on each side.
+    """
+    current = numpy.asarray(current, dtype=float)
+    output = numpy.asarray(output, dtype=float)
+    falls = (output[:-1] > 0) & (output[1:] <= 0)
+    rises = (output[:-1] < 0) & (output[1:] >= 0)
+    crossing = numpy.nonzero(falls | rises)[0]
+    if len(crossing) != 1:
+        raise ExtractionError(f"the OTA transfer crosses zero {len(crossing)} times, not once")
+    k = crossing[0]
+    centre = current[k] - output[k] * (current[k + 1] - current[k]) / (output[k + 1] - output[k])
+    slope = numpy.gradient(output, current)
+    gain = numpy.mean(slope[max(k - 1, 0):k + 3])
+
+    # y falls as the current rises, so both are turned round for the interpolation
+    rising = output[::-1] if gain < 0 else output
+    rising_current = current[::-1] if gain < 0 else current
+    if numpy.any(numpy.diff(rising) <= 0):
+        raise ExtractionError("the OTA transfer is not monotonic")
+    levels = [-limit * share for share in reversed(shares)] + [0.0] + [limit * share for share in shares]
+    if levels[0] < rising[0] or levels[-1] > rising[-1]:
+        raise ExtractionError(f"the OTA transfer does not reach ±{limit:.3f} V within the sweep")
+    linear = [gain * (numpy.interp(level, rising, rising_current) - centre) for level in levels]
+    linear[len(shares)] = 0.0
+    return [float(value) for value in linear], levels
+
+
 def inband_average(frequency, density):
     """Mean of a one-sided noise density (V/sqrt(Hz)) over its frequency span, in V^2/Hz."""
     frequency = numpy.asarray(frequency, dtype=float)
@@ -362,6 +397,7 @@ def evaluate(name, folder, log_text):
         values["fit"] = fit_ota(gain[:, 0], gain[:, 1] + 1j * gain[:, 3])
         transfer = read_columns(folder / "ota_transfer.txt", 4)
         values["output_limit_v"] = output_limit(transfer[:, 0], transfer[:, 1], transfer[:, 3])
+        values["compression"] = compression_knots(transfer[:, 0], transfer[:, 1], values["output_limit_v"])
         return values
     if name.startswith("network_"):
         return figures(log_text, NETWORK_FIGURES, name)
@@ -434,6 +470,8 @@ def parameter_file(results, corner, netlist, vref):
                 "pole2_hz": ota["fit"]["pole2_hz"],
                 "zero_hz": ota["fit"]["zero_hz"],
                 "output_limit_v": ota["output_limit_v"],
+                "compression_input_v": ota["compression"][0],
+                "compression_output_v": ota["compression"][1],
             },
             "adder": {
                 "alpha": adder["alpha"],

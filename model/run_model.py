@@ -46,9 +46,12 @@ RATE_KEYS = {
     ("delay", "quantizer_input_s"): "DELAY_QUANTIZER_INPUT_S",
     ("noise", "input_v2_per_hz"): "NOISE_INPUT_V2_PER_HZ",
 }
+COMPRESSION_KNOTS = 13
 LIST_KEYS = {
     ("quantizer", "thresholds_v"): ("THRESHOLD_LOW_V", "THRESHOLD_MIDDLE_V", "THRESHOLD_HIGH_V"),
     ("dac", "unit_weights"): ("UNIT_WEIGHT_0", "UNIT_WEIGHT_1", "UNIT_WEIGHT_2"),
+    ("ota", "compression_input_v"): tuple(f"COMPRESSION_INPUT_V_{k}" for k in range(COMPRESSION_KNOTS)),
+    ("ota", "compression_output_v"): tuple(f"COMPRESSION_OUTPUT_V_{k}" for k in range(COMPRESSION_KNOTS)),
 }
 TOP_KEYS = {
     ("vref_v",): "VREF_V",
@@ -85,6 +88,28 @@ def _number(value, name):
     return float(value)
 
 
+def check_compression(values):
+    """The knots rise on both axes, the middle one sits at zero and the outer ones at the limit."""
+    middle = COMPRESSION_KNOTS // 2
+    limit = values["OTA_OUTPUT_LIMIT_V"]
+    for axis in ("INPUT", "OUTPUT"):
+        knots = [values[f"COMPRESSION_{axis}_V_{k}"] for k in range(COMPRESSION_KNOTS)]
+        if any(later <= earlier for earlier, later in zip(knots, knots[1:])):
+            raise ModelError(f"parameter file: ota.compression_{axis.lower()}_v must rise")
+        if knots[middle] != 0.0:
+            raise ModelError(f"parameter file: ota.compression_{axis.lower()}_v must be 0 at its middle knot")
+    outputs = values["COMPRESSION_OUTPUT_V_0"], values[f"COMPRESSION_OUTPUT_V_{COMPRESSION_KNOTS - 1}"]
+    if abs(outputs[0] + limit) > 1e-6 * limit or abs(outputs[1] - limit) > 1e-6 * limit:
+        raise ModelError("parameter file: ota.compression_output_v must end at -output_limit_v and +output_limit_v")
+
+
+def linear_compression(limit):
+    """Knots of an OTA without compression up to its limit."""
+    knots = [limit * (2 * k / (COMPRESSION_KNOTS - 1) - 1) for k in range(COMPRESSION_KNOTS)]
+    knots[COMPRESSION_KNOTS // 2] = 0.0
+    return {"compression_input_v": knots, "compression_output_v": list(knots)}
+
+
 def ideal_parameters(tree):
     """The designed loop with an ideal OTA, adder, quantizer and DAC.
 
@@ -113,8 +138,9 @@ def ideal_parameters(tree):
     return tree
 
 
-# gain-bandwidth of 10 GHz, no clipping in reach
-IDEAL_OTA = {"dc_gain": 1e6, "pole1_hz": 1e4, "pole2_hz": 1e12, "zero_hz": -1e15, "output_limit_v": 100.0}
+# gain-bandwidth of 10 GHz, no clipping or compression in reach
+IDEAL_OTA = {"dc_gain": 1e6, "pole1_hz": 1e4, "pole2_hz": 1e12, "zero_hz": -1e15, "output_limit_v": 100.0,
+             **linear_compression(100.0)}
 
 
 def read_parameters(path):
@@ -153,6 +179,7 @@ def load_parameters(path, rate, ideal=False):
         raise ModelError("parameter file: ota.zero_hz must not be zero")
     if not values["THRESHOLD_LOW_V"] < values["THRESHOLD_MIDDLE_V"] < values["THRESHOLD_HIGH_V"]:
         raise ModelError("parameter file: quantizer.thresholds_v must rise")
+    check_compression(values)
 
     # The adder crosses the sides (QP from YN), so q falls as y rises and a unit's step is down.
     if values["ADDER_ALPHA"] >= 0 or values["ADDER_DIRECT_PATH_UNIT_V"] >= 0:

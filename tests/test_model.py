@@ -201,6 +201,54 @@ def test_several_records_from_one_compile(tmp_path):
     assert len(set(texts)) == 3
 
 
+# output compression
+
+def test_compression_acts_as_a_gain_on_the_output(tmp_path):
+    # A0 with every segment at half gain is the same OTA as A0/2 without compression.
+    records = {}
+    for name, gain, share in (("compressed", 1.0, 0.5), ("halved", 0.5, 1.0)):
+        tree = nominal()
+        ota = tree["rates"]["fast"]["ota"]
+        ota["dc_gain"] *= gain
+        ota.update(run_model.linear_compression(ota["output_limit_v"]))
+        ota["compression_input_v"] = [knot / share for knot in ota["compression_input_v"]]
+        _, image = run_model.prepare(write_parameters(tree, tmp_path / f"{name}.json"), "fast", tmp_path / name)
+        text, log = run_model.run_record(image, tone_stimulus(62.5e-9, 1024), tmp_path / name / "dout.txt")
+        records[name] = (text, run_model.output_extremes(log))
+    assert records["compressed"][0] == records["halved"][0]
+    assert records["compressed"][1] == pytest.approx(records["halved"][1], rel=1e-6)
+
+
+def test_compression_lowers_the_sndr_at_a_large_tone(tmp_path):
+    # gain down to a fifth beyond ±0.25 V, a -2 dBFS tone swings past it
+    readings = {}
+    for name, outer in (("linear", 1.0), ("compressed", 0.2)):
+        tree = nominal()
+        ota = tree["rates"]["fast"]["ota"]
+        knots = run_model.linear_compression(ota["output_limit_v"])["compression_output_v"]
+        inputs = [knot if abs(knot) <= 0.25 else math.copysign(0.25 + (abs(knot) - 0.25) / outer, knot) for knot in knots]
+        ota.update(compression_input_v=inputs, compression_output_v=knots)
+        _, image = run_model.prepare(write_parameters(tree, tmp_path / f"{name}.json"), "fast", tmp_path / name)
+        text, log = run_model.run_record(image, tone_stimulus(62.5e-9, amplitude=10 ** (-2 / 20), input_fs=10 ** (-2 / 20)),
+                                         tmp_path / name / "dout.txt")
+        high, low, clipped = run_model.output_extremes(log)
+        assert max(high, -low) > 0.3 and clipped == 0
+        readings[name] = sndr.analyse_record(text, "fast")["sndr_db"]
+    assert readings["compressed"] < readings["linear"] - 1
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda ota: ota["compression_input_v"].reverse(), "must rise"),
+    (lambda ota: ota["compression_output_v"].__setitem__(6, 0.01), "must be 0 at its middle knot"),
+    (lambda ota: ota.__setitem__("output_limit_v", 0.7), "must end at"),
+])
+def test_bad_compression_knots_fail(tmp_path, change, message):
+    tree = nominal()
+    change(tree["rates"]["slow"]["ota"])
+    with pytest.raises(run_model.ModelError, match=message):
+        run_model.load_parameters(write_parameters(tree, tmp_path / "params.json"), "slow")
+
+
 def test_missing_parameter_fails(tmp_path, capsys):
     tree = nominal()
     del tree["rates"]["fast"]["ota"]["zero_hz"]

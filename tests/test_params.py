@@ -89,6 +89,37 @@ def test_output_limit_fails_without_the_fall():
         params.output_limit(current, output, summing)
 
 
+# output compression
+
+@pytest.mark.parametrize("low_v, high_v", [(0.9, 0.9), (0.7, 1.0)])
+def test_compression_knots_follow_the_transfer(low_v, high_v):
+    current, output, summing = transfer(low_v, high_v)
+    limit = params.output_limit(current, output, summing)
+    linear, levels = params.compression_knots(current, output, limit)
+
+    shares = params.COMPRESSION_SHARES
+    assert levels == pytest.approx([-limit * share for share in reversed(shares)] + [0.0]
+                                   + [limit * share for share in shares])
+    assert levels[0] == -limit and levels[-1] == limit
+    # the drive is the linear output here, so each knot sits on the inverse of the tanh
+    expected = [(high_v if level > 0 else low_v) * math.atanh(level / (high_v if level > 0 else low_v))
+                for level in levels]
+    assert linear == pytest.approx(expected, rel=0.01, abs=1e-6)
+
+
+def test_compression_knots_fail_short_of_the_limit():
+    current, output, summing = transfer(0.9, 0.9)
+    with pytest.raises(ExtractionError, match="does not reach"):
+        params.compression_knots(current, output, 0.95)
+
+
+def test_compression_knots_fail_on_a_fold():
+    current, output, _ = transfer(0.9, 0.9)
+    output[700] = output[705]
+    with pytest.raises(ExtractionError, match="not monotonic"):
+        params.compression_knots(current, output, 0.85)
+
+
 # network, DAC and noise
 
 ELEMENTS = {"r_input_g_ohm": 90e3, "r_input_a_ohm": 91e3, "r_dac_g_ohm": 89e3, "r_dac_a_ohm": 92e3,
