@@ -7,7 +7,8 @@ that covers it. Rows R1 to R8 come from the first review of the plan. Rows S1 an
 cases, S1 from a second reading of the plan and S2 found while deriving the network. Rows N1 to
 N4 come from a review of the netlists as first built. N1 showed that S2 was wrong, and S2 is
 kept with its correction. Row N5 builds the re-centred coefficients that N1 and N2 left open.
-Row T1 is the simulation fault that stopped the whole-modulator runs.
+Row T1 is the simulation fault that stopped the whole-modulator runs. Rows G4, G6 and G7 come
+from a later review of the loop model and of the SNDR measurement.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +33,8 @@ Row T1 is the simulation fault that stopped the whole-modulator runs.
      - serious
      - The trim of R1 and a filter scale g = 0.35 keep a -2 dBFS tone within ±0.3 V a side.
      - ``mod_dc_fast`` prints the OTA output extremes (``yp_max`` and the others) at every corner.
-       ``make swing_runs`` runs a -2 dBFS tone in the model at ff_cold and ss_bcs_cold (peak
-       ±0.51 and -0.533 V differential, no clipping; sweep notes).
+       ``make swing_runs`` runs a -2 dBFS tone in the model, with the OTA's compression (G4), at
+       ff_cold and ss_bcs_cold (peak +0.505 and -0.519 V differential, no clipping; sweep notes).
    * - R3
      - At ss, 125 C, slow passives and DAC unit mismatch at 0.5% sigma with fixed unit use leave
        the model row to its seed.
@@ -167,3 +168,45 @@ Row T1 is the simulation fault that stopped the whole-modulator runs.
      - ``tests/test_clock_steps.py`` on the kit-free case deck ``tests/cases/clock_edge_steps.sp``
        and the step limits of the clocked benches. ``dc_fast`` at every corner,
        ``comparator_offset`` over 30 samples, and the tone runs of the README.
+   * - G4
+     - The model clipped the OTA where its incremental gain had fallen to 10% (±0.41 V a side at
+       tt) and kept it linear up to there, beyond the 0.2 to 0.8 V design range, so the -2 dBFS
+       swing runs of R2 were optimistic.
+     - moderate
+     - The block bench takes 13 compression knots from the DC sweep of the OTA in its loop load
+       (``ota_gain.sp``, ``ota_transfer.txt``), from zero to the limit on each side, and the
+       model follows the real output through straight segments between them (loop model notes,
+       Equations). At ff_cold and ss_bcs_cold the -2 dBFS tone still stays within 0.241 to
+       0.759 V a side without reaching the limit, where the OTA's incremental gain is 85 to 93%
+       of its value at y = 0, and the SNDR is 52.8 to 53.8 dB, within the scatter of the
+       linear runs.
+     - ``make swing_runs`` (sweep notes, OTA swing at fast passives). ``tests/test_params.py``
+       checks the knots on a known transfer, ``tests/test_model.py`` that the segments act as
+       a gain on the output. The model rows of every corner (model parameter notes).
+   * - G6
+     - ``scripts/sndr.py`` read 23.0 dB for a -6 dBFS tone 0.3 of a bin off centre on the ideal
+       loop, where the tone on bin 51 reads 52.5 dB. Its Hann window and three tone bins hold
+       only a coherent tone, and a real measurement or any other tone frequency is off centre.
+     - serious
+     - The tone is taken out by a four-parameter sine fit weighted by the Hann window, and the
+       error is the Hann spectrum of what is left over the whole band (loop model notes, SNDR
+       of a record). The ideal loop now reads 52.8 dB with the tone 0.3 of a bin off. On the
+       coherent records of the model bench at tt both estimators read the same to 0.01 dB.
+     - ``tests/test_sndr.py``: a sine 0.3, 0.5 and -0.17 of a bin off centre in white noise of
+       known power is read within 0.3 dB, and the ideal loop 0.3 of a bin off reads within
+       1.5 dB of the coherent one. The earlier cases pass unchanged.
+   * - G7
+     - The model rows printed one record with one mismatch draw. At ss_hot, 16 MS/s, that draw
+       (seed 1, 52.95 dB) was the best of ten, and at tt the printed 53.45 dB was 1.1 dB above
+       the power mean of 32 records.
+     - moderate
+     - The ``model`` bench runs ten mismatch draws at the specification's sigma limits in each
+       rate, each with its own noise seed and tone phase, and the rows take the lowest
+       (``sndr_fast_db``, ``sndr_slow_db``) with the power mean beside it
+       (``sndr_fast_mean_db``, ``sndr_slow_mean_db``). With the linear OTA of that commit the
+       lowest draw over the four corners and both rates was 47.87 dB (tt, 8 MS/s), and with the
+       compression of G4 it is 48.67 dB (ss_hot, 8 MS/s). The rows hold by 1.8 dB or more, and
+       the 50 dB stretch rows are missed at every corner. The planted direct-path fault reads
+       39.22 and 39.10 dB at tt.
+     - ``tests/test_params.py`` (draws, seeds and phases). The model rows of each corner from
+       its parameter file (model parameter notes, Other corners).

@@ -44,10 +44,21 @@ The OTA is y = -A(s) vg with
     A(s) = A0 (1 - s/wz) / ((1 + s/wp1)(1 + s/wp2))
 
 and a signed zero (a positive `zero_hz` is a right-half-plane zero). Two states carry it: x1
-is the first pole's output and x2 the second's, and y = x2 - (wp2/wz)(x1 - x2). When |y|
-reaches `output_limit_v`, y is held at the limit, C2 sees no current from it, and x2 follows
-x1 so that y stays put. The OTA leaves the limit when its unclipped output would move back
-inside.
+is the first pole's output and x2 the second's, and the linear output is
+y_lin = x2 - (wp2/wz)(x1 - x2).
+
+The output compresses as the transistors' does. Thirteen knots (`compression_input_v`,
+`compression_output_v`) map y_lin to y, from -`output_limit_v` through 0 to +`output_limit_v`,
+and y follows the straight segment between the two knots around y_lin. Within segment k,
+y = g_k y_lin + o_k, so the segment's gain g_k also scales the current that C2 takes from the
+output. The segment is checked at the end of each step, like the limit, and every segment
+has its own propagators. Beyond the outer knots y is held at the limit, C2 sees no current
+from it, and x2 follows x1 so that y_lin stays at the outer knot. The OTA leaves the limit
+when its linear output would move back inside.
+
+This treats the compression as a static curve after a linear OTA, which is what the DC
+sweep of the OTA in its loop load measures (Parameters of the loop model). At tt in the fast
+rate the OTA gives 0.536 V for a linear 0.555 V, 0.660 V for 0.716 V and 0.743 V for 0.912 V.
 
 The adder is one pole,
 
@@ -185,6 +196,30 @@ spent at the output limit (`clipped_steps`), and the SNDR and in-band error of a
 and the power mean of the in-band error when it runs several. It exits with 1 when Icarus fails to
 compile or run, or when a record is short or malformed, and then writes no record.
 
+## SNDR of a record
+
+`scripts/sndr.py` reads the SNDR of every tone record, the model's and the transistors'. The
+tone is taken out of the record by a four-parameter least-squares sine fit (amplitude, phase,
+frequency and offset, the fit of IEEE Std 1241), which is then subtracted. The in-band error
+is the Hann spectrum of what is left, summed from bin 2 to the band edge, and the tone power
+is half the fitted amplitude squared. Bins 0 and 1 hold DC and its leakage and are left out.
+The fit is weighted by the same Hann window, because the shaped noise outside the band is
+more than 40 dB above the in-band error and would otherwise leak into the fitted amplitude. The
+frequency starts from the ratio of the two largest Hann bins and settles in three or four
+Gauss-Newton steps.
+
+The fit holds a tone at any frequency in the band. A Hann window with three tone bins, which
+the script used before, holds only a coherent tone: on the ideal loop at -6 dBFS it read
+52.5 dB for a tone on bin 51 and 23.0 dB for a tone 0.3 of a bin off it, where the fit reads
+52.8 dB. The error now also counts the bins beside the tone, which were left out before.
+On a coherent record the two read the same, because the shaped error near the tone is small:
+the model bench's records at tt read 53.45 and 51.05 dB with both, and the power mean of the
+agreement bench's 64 model records at tt moved by 0.002 dB (single records by 0 to 0.025 dB).
+
+`tests/test_sndr.py` holds a sine 0.3, 0.5 and -0.17 of a bin off centre in white noise of
+known power within 0.3 dB of its SNDR, and the ideal loop with the tone 0.3 of a bin off
+within 1.5 dB of the coherent tone.
+
 ## Results
 
 The runs below use `model/nominal.json`, 8192 recorded and 64 settling cycles, a -6 dBFS tone
@@ -250,8 +285,11 @@ both signs).
 - 100 times the nominal noise density adds the expected in-band power within 30%.
 - A half-scale DC input decodes to within 1% of full scale.
 - Several records come from one compile.
-- A missing parameter, a positive adder gain, a failing compile and a model that stops early
-  make the runner fail.
+- Compression knots that scale every segment by a half give the same record as half the DC
+  gain, and knots that cut the gain to a fifth beyond ±0.25 V lower the SNDR of a -2 dBFS
+  tone by more than 1 dB (2.3 dB with nominal.json).
+- A missing parameter, a positive adder gain, knots that do not rise, miss zero or end away
+  from the output limit, a failing compile and a model that stops early make the runner fail.
 
 ## What the model leaves out
 
@@ -260,11 +298,11 @@ both signs).
 - The DAC and direct-path units switch instantly at their delays. The make-before-break
   overlap, the switch resistance, the reference ripple on VREF and the charge injection of the
   switches are not modelled.
-- The OTA is linear up to a hard limit on its output. Its first stage has no limit of its own,
-  its gain does not fall with the output swing (OTA and bias, Extracted core, gives the fall at
-  0.2 and 0.8 V a side), and it has no slew limit and no offset.
-- Clipping is checked at the end of each step, so the step on which the OTA reaches the
-  limit overshoots it.
+- The OTA's compression is a static curve on its output. Its poles do not move with the
+  swing, its first stage has no limit of its own, and it has no slew limit and no offset.
+- The compression segment and the limit are checked at the end of each step, so the step on
+  which the OTA crosses a knot keeps the gain of the segment it started in, and the step on
+  which it reaches the limit overshoots it.
 - Everything is differential. The common mode, the CMFB and the supply are not modelled.
 - The resistors and capacitors are linear and noiseless apart from the one input-referred
   noise source, and there is no flicker noise, clock jitter or mismatch inside the network.

@@ -6,8 +6,10 @@ the blocks at the same corner, with the netlist that the configuration gives (th
 core where the core has its layout). The sign-off bench `model` does this in one command,
 `python3 model/params.py`, which signoff runs once per corner. It simulates the block decks in
 `benches/model/` and two decks of the sign-off set, writes `params.json` in the run folder,
-then runs the model in both rates with `model/run_model.py` (-6 dBFS at a fifth of the band,
-8192 cycles, noise on, the mismatch draw of seed 1) and gives its SNDR with `scripts/sndr.py`.
+then runs the model in both rates (-6 dBFS at a fifth of the band, 8192 cycles, noise on) over
+ten mismatch draws and reads each record with `scripts/sndr.py`. The rows take the lowest draw
+(`sndr_fast_db`, `sndr_slow_db`), and the bench prints the power mean of the ten beside it
+(`sndr_fast_mean_db`, `sndr_slow_mean_db`) with every draw's SNDR.
 
 Each deck is put together from its own text, signoff's header and signoff's netlist. An
 include of a file whose subcircuits all come with the netlist is dropped, so that the core is
@@ -27,6 +29,7 @@ and a failed simulation or a missing figure stops the bench with a non-zero exit
 | `dac.unit_weights` | `network.sp` | each unit's DC step alone against the mean of the three |
 | `ota.dc_gain`, `pole1_hz`, `pole2_hz`, `zero_hz` | `ota_gain.sp` | fit of the OTA's gain into its loop load |
 | `ota.output_limit_v` | `ota_gain.sp` | DC sweep of a differential current into G |
+| `ota.compression_input_v`, `compression_output_v` | `ota_gain.sp` | the same sweep, the linear and the real output at 13 knots |
 | `adder.alpha`, `pole_hz` | `adder.sp` | AC from Y to q at 10 kHz, and the -3 dB frequency |
 | `adder.direct_path_unit_v` | `adder.sp` | a third of the DC step of q from no unit to all three |
 | `quantizer.thresholds_v` | `benches/cmp_thresholds.sp` | the threshold search of the sign-off bench, unchanged |
@@ -61,6 +64,13 @@ fallen to a tenth of its value at y = 0, on the nearer side. The current is the 
 because V(G) moves by only a few millivolts over the whole range and would carry the
 simulator's tolerance.
 
+The compression knots come from the same sweep. The linear output is the current from the
+zero crossing times the slope there, which is what the OTA would give if its gain held. The
+knots lie where the real output reaches 0.3, 0.5, 0.65, 0.8, 0.9 and 1.0 of `output_limit_v`
+on each side, and at zero, and each pairs that output with the linear one at the same
+current. At tt in the fast rate the incremental gain is still 95% at 0.38 V differential and
+has fallen to 45% at 0.70 V.
+
 The adder deck loads QP and QN with the ladder and the three comparators held in their reset
 phase (CLK low), because the direct path steps on the falling edge. Y comes from an ideal
 source, so `pole_hz` is the pole of the adder node alone.
@@ -86,9 +96,17 @@ and flicker noise, and it leaves out the DAC switches and VREF. The model takes 
 white noise. At tt in the fast rate the density is 212 nV/√Hz at 3.9 kHz, where flicker noise
 dominates, and 84 nV/√Hz at the band edge.
 
-Comparator offsets and DAC unit errors enter the model as one draw of seed 1 at the
-specification's sigma limits (10 mV and 0.5%). The unit weights in the file are systematic
-only, and the schematic DAC has none.
+Comparator offsets and DAC unit errors enter the model as ten draws at the specification's
+sigma limits (10 mV and 0.5%), mismatch seeds 1 to 10. Draw k also takes noise seed k and a
+tone phase of 36 (k - 1) degrees, so draw 1 is the single record that the bench printed
+before. The records run one after another from one compile, about 2 to 2.5 CPU-minutes of
+Icarus for both rates. The unit weights in the file are systematic only, and the schematic
+DAC has none. The rows alone can be run again from a parameter file:
+
+    python3 model/params.py --model-only build/sweeps/blocks/spec/model/tt/params.json --workdir build/model/rows/tt
+
+One record scatters by about ±1.5 dB with its draw, phase and seed, so the lowest of ten lies
+2 to 3.3 dB below their power mean at the corners below.
 
 ## Figures at tt
 
@@ -112,10 +130,17 @@ extracted and the other blocks are schematics. The TRIM code is 3.
 | Delay to the DAC select and to q, Ts | 0.508, 0.518 | 0.504, 0.510 |
 | Falling steps averaged | 13 | 10 |
 | Input noise density, estimate, nV/√Hz | 90.2 | 99.8 |
-| Model SNDR, dB | 53.45 | 51.05 |
+| OTA output at 0.65 and 0.8 of the limit, against the linear output, V | 0.536 for 0.555, 0.660 for 0.716 | 0.573 for 0.593, 0.706 for 0.752 |
+| Model SNDR, lowest of ten draws and power mean, dB | 49.32, 51.64 | 49.12, 51.39 |
 
 The DAC unit weights are 1 to within 1e-9. The noise densities are 8.1e-15 and 1.0e-14 V²/Hz,
 69 and 71 dB below the -6 dBFS tone over each band.
+
+The compression row and the model SNDR come from the file of the same bench in
+`build/sweeps/blocks` (Model sweeps, Parameter files), whose other values are equal to these,
+with `model/params.py --model-only` on 888ac9f. The ten draws read 49.32 to 53.46 dB at 16 MS/s
+and 49.12 to 52.89 dB at 8 MS/s. Before the compression and the ten draws the bench printed
+53.45 and 51.05 dB, the first draw alone with a linear OTA.
 
 One 8192-cycle record of the model scatters by about a decibel. With the file of this run,
 `model/run_model.py --params PARAMS --rate RATE --seed N` for noise seeds 1 to 5 gave 52.1 to
@@ -128,17 +153,46 @@ the model gave 52.54 and 50.73 dB from it.
 The `model` bench of the CI run of commit 58f53ae (`.ci/run` on a clean clone), at every
 corner. The fit error is the worse of the two rates.
 
-| Corner | TRIM | OTA DC gain at 16 MS/s, dB | Worst fit error, dB and degrees | Delay to q, Ts, 16 / 8 MS/s | Falling steps | Noise at 16 MS/s, nV/√Hz | Model SNDR, dB, 16 / 8 MS/s | CPU minutes |
-|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 61.06 | 0.66, 2.8 | 0.518 / 0.510 | 13 / 10 | 90.2 | 53.45 / 51.05 | 16.3 |
-| ss_hot | 0 | 57.09 | 0.66, 2.7 | 0.524 / 0.512 | 8 / 9 | 109.7 | 52.95 / 52.60 | 16.0 |
-| ss_cold | 0 | 62.87 | 0.80, 3.4 | 0.524 / 0.513 | 10 / 10 | 82.8 | 51.95 / 52.64 | 17.0 |
-| ff_cold | 7 | 62.37 | 0.65, 2.6 | 0.517 / 0.508 | 9 / 10 | 75.3 | 53.26 / 52.04 | 16.4 |
+| Corner | TRIM | OTA DC gain at 16 MS/s, dB | Worst fit error, dB and degrees | Delay to q, Ts, 16 / 8 MS/s | Falling steps | Noise at 16 MS/s, nV/√Hz | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 3 | 61.06 | 0.66, 2.8 | 0.518 / 0.510 | 13 / 10 | 90.2 | 16.3 |
+| ss_hot | 0 | 57.09 | 0.66, 2.7 | 0.524 / 0.512 | 8 / 9 | 109.7 | 16.0 |
+| ss_cold | 0 | 62.87 | 0.80, 3.4 | 0.524 / 0.513 | 10 / 10 | 82.8 | 17.0 |
+| ff_cold | 7 | 62.37 | 0.65, 2.6 | 0.517 / 0.508 | 9 / 10 | 75.3 | 16.4 |
 
 The CPU minutes are those of the block runs, on a machine that ran about twenty simulations on
-eight cores at the time, so they are higher than on a quiet machine (13.9 at tt alone). Every
-model row is met at every corner, the stretch rows of 50 dB too. The worst corner is ss_cold
-at 16 MS/s (51.95 dB) and tt at 8 MS/s (51.05 dB).
+eight cores at the time, so they are higher than on a quiet machine (13.9 at tt alone). The
+block runs of `signoff sim -j 2 signoff/zebdualrate.toml model --corner tt` on 119fbd0 took
+5.3 CPU-minutes on a quieter machine and gave the same parameter file.
+
+The model rows below come from the parameter files of the same bench in `build/sweeps/blocks`
+(Model sweeps, Parameter files), with `model/params.py --model-only FILE` on each. With the
+linear OTA their first draws repeat the single records of the CI run to 0.01 dB. The first pair of columns is the model of a8b64f9, with the linear
+OTA, and the second that of 888ac9f, with the compression.
+
+| Corner | Lowest draw, linear OTA, 16 / 8 MS/s, dB | Power mean, linear OTA, dB | Lowest draw, 16 / 8 MS/s, dB | Power mean, 16 / 8 MS/s, dB | Icarus CPU-minutes, with compression |
+|---|---|---|---|---|---|
+| tt | 48.53 / 47.87 | 51.02 / 50.82 | 49.32 / 49.12 | 51.64 / 51.39 | 2.5 |
+| ss_hot | 47.90 / 47.94 | 51.18 / 50.62 | 48.70 / 48.67 | 50.91 / 50.94 | 2.2 |
+| ss_cold | 49.98 / 49.77 | 51.71 / 51.47 | 49.33 / 48.91 | 51.41 / 51.17 | 2.0 |
+| ff_cold | 48.29 / 48.06 | 51.09 / 51.08 | 49.13 / 49.44 | 51.40 / 51.58 | 2.4 |
+| ss_bcs_cold | 49.00 / 48.79 | 51.72 / 51.31 | 49.42 / 48.82 | 51.75 / 51.30 | 2.0 |
+
+Every model row (at least 46 dB) is met at every corner in both rates, with at least 2.6 dB
+to spare (1.8 dB with the linear OTA), and the lowest draw is ss_hot at 8 MS/s (48.67 dB).
+The stretch rows of 50 dB are missed at every corner by the lowest draw, while every power
+mean is above 50 dB. The tt file
+of the linear column is the one of `signoff sim -j 2 signoff/zebdualrate.toml model --corner
+tt`, which is equal to the other apart from the knots. The differences between the two
+models at one corner are mostly the scatter of ten records, because the compression changes
+every trajectory. With the noise and the mismatch off, eight records at tt and 16 MS/s give
+an in-band error of -57.59 dB with the compression and -57.99 dB with the same file's OTA
+made linear (`model/run_model.py --noise off --mismatch off --records 8`).
+
+The planted direct-path fault (`tests/faults/direct_path_unit_width.patch`), simulated with
+`signoff sim -j 2 --out build/fault signoff/zebdualrate.toml model --corner tt` on the
+working tree of 888ac9f with the patch applied, reads 39.22 and 39.10 dB at tt (power means
+40.68 and 39.98 dB), so row `model_sndr_fast` catches it.
 
 ## Cost
 
@@ -156,3 +210,6 @@ processes at a time.
 | `noise`, both rates | 10 |
 | `adder` | 1 |
 | Total of the block runs | 831 |
+
+After the block runs, the twenty model records of both rates take 2.0 to 2.5 CPU-minutes of
+Icarus, one process at a time (Other corners).

@@ -10,10 +10,14 @@ miss included.
 |---|---|---|---|---|
 | `sweep_params` | `signoff sim -j 1 --out build/sweeps/blocks benches/crossings.toml model --corner tt,ss_hot,ss_cold,ff_cold,ss_bcs_cold` | | 2460 | 72.6 in ngspice |
 | `delay_sweep` | `python3 model/sweep.py delay` | R1, trim step | 1461 | 43.6 |
-| `swing_runs` | `python3 model/sweep.py swing` | R2 | 43 | 1.4 |
+| `swing_runs` | `python3 model/sweep.py swing` | R2, G4 | 145 | 4.5 |
 | `seed_spread` | `python3 model/sweep.py seeds` | R3 | 117 | 3.8 |
 | `sndr_level` | `python3 model/sweep.py level` | | 267 | 8.6 |
 | `noise_estimate` | `python3 model/sweep.py noise` | | 96 | 3.1 |
+
+The swing runs are from 888ac9f, with the OTA's compression (design review row G4). The other
+sweeps ran on 58f53ae with a linear OTA and have not been run again since. The SNDR script
+changed after them too (row G6), but it reads their coherent records the same.
 
 The sweeps run two Icarus processes at a time, and `sweep_params` runs two ngspice processes
 at a time. The times were taken on a machine whose other cores ran long transistor
@@ -28,9 +32,12 @@ configuration, so the core is its extracted layout and the other blocks are sche
 The sweeps read `build/sweeps/blocks/spec/model/CORNER/params.json` and fail when a file is
 missing or holds another corner.
 
-Every file below comes from one run of that command on commit e338ad6 with the model bench
-entry of `benches/crossings.toml`. The block decks, the circuits and `model/params.py` are the
-same in 58f53ae, the commit on which the sweeps ran.
+The files below first came from one run of that command on commit e338ad6, and the sweeps
+up to the mismatch section ran on 58f53ae, whose block decks, circuits and `model/params.py`
+are the same. The files were made again for the OTA's compression knots (design review row
+G4) by `signoff sim -j 1 --out build/sweeps/blocks benches/crossings.toml model --corner
+ss_hot,ss_cold,ff_cold,ss_bcs_cold,tt` on 9ee8958 with the knot extraction of 888ac9f, and
+every figure of the table came out the same.
 
 | Corner | TRIM code | RC/Ts of the file, 16 / 8 MS/s | Delay to q, 16 / 8 MS/s, Ts | OTA output limit, 16 / 8 MS/s, V | Bench SNDR, 16 / 8 MS/s, dB |
 |---|---|---|---|---|---|
@@ -45,7 +52,8 @@ that tt reads 1.028 by this measure, where `network_ac` puts the RC of tt at 1.0
 one resistor unit and one capacitor unit. The RC axis of the sweeps is therefore a factor on
 each file's own C1 and C2, and not RC/Ts. The output limit is the differential output at
 which the OTA's incremental gain has fallen to a tenth (Parameters of the loop model). The
-bench SNDR is the model bench's own figure, one record with noise seed 1.
+bench SNDR is the figure that the model bench printed before row G7, one record with noise
+seed 1 and mismatch seed 1 and a linear OTA. The bench now prints the lowest of ten draws.
 
 ## Settings
 
@@ -150,20 +158,26 @@ nearer +5.5% than +6%.
 ## OTA swing at fast passives
 
 This is review row R2: a -2 dBFS tone at ff_cold and at ss_bcs_cold (fast passives with slow
-transistors), 8 records a row.
+transistors), 8 records a row. The OTA compresses as the DC sweep of its transistors shows
+(review row G4). The table is from `make swing_runs` on 888ac9f (only documents changed in
+the working tree), 145 s and 4.5 CPU-minutes of Icarus.
 
 | Corner | Rate | Peak y, high / low, V | Each side, V | Output limit, V | Clipped steps | SNDR, dB | Single records, dB |
 |---|---|---|---|---|---|---|---|
-| ff_cold | 16 MS/s | +0.508 / -0.512 | 0.244 to 0.756 | 0.855 | 0 | 53.7 | 53.0 to 54.9 |
-| ff_cold | 8 MS/s | +0.499 / -0.508 | 0.246 to 0.754 | 0.900 | 0 | 54.2 | 53.3 to 55.3 |
-| ss_bcs_cold | 16 MS/s | +0.507 / -0.533 | 0.234 to 0.766 | 0.869 | 0 | 52.7 | 51.4 to 53.2 |
-| ss_bcs_cold | 8 MS/s | +0.500 / -0.515 | 0.242 to 0.758 | 0.894 | 0 | 53.3 | 52.6 to 54.1 |
+| ff_cold | 16 MS/s | +0.505 / -0.505 | 0.248 to 0.752 | 0.855 | 0 | 53.8 | 53.1 to 54.7 |
+| ff_cold | 8 MS/s | +0.480 / -0.504 | 0.248 to 0.752 | 0.900 | 0 | 53.6 | 53.3 to 53.8 |
+| ss_bcs_cold | 16 MS/s | +0.504 / -0.515 | 0.243 to 0.757 | 0.869 | 0 | 52.8 | 51.3 to 53.7 |
+| ss_bcs_cold | 8 MS/s | +0.498 / -0.519 | 0.241 to 0.759 | 0.894 | 0 | 53.1 | 52.2 to 54.1 |
 
 The model is differential only, so the swing of each side is taken as half of the larger
-differential peak around the 0.5 V common mode. Both corners keep each side within ±0.27 V,
-inside the design target of 0.2 to 0.8 V a side with about 35 mV to spare, and the OTA
-never reaches its limit. Both corners trim to code 7 and have an RC close to that of tt, so
-these runs show the trim doing its job. At RC 0.80, the untrimmed extreme of review row R1,
+differential peak around the 0.5 V common mode. Both corners keep each side within ±0.26 V,
+inside the design target of 0.2 to 0.8 V a side with about 40 mV to spare, and the OTA
+never reaches its limit. At the peak the incremental gain of the OTA is still 93% of its
+value at y = 0 at ff_cold and 85 to 91% at ss_bcs_cold, and the output is 2 to 6% below the
+linear one. The same runs with the linear OTA of the earlier model (58f53ae) peaked at
++0.499 to +0.508 and -0.508 to -0.533 V and gave 52.7 to 54.2 dB, so the compression moves
+the SNDR by less than the scatter of eight records. Both corners trim to code 7 and have an
+RC close to that of tt, so these runs show the trim doing its job. At RC 0.80, the untrimmed extreme of review row R1,
 the OTA of the ss_hot file reached its limit with a -6 dBFS tone from 0.54 Ts in the delay
 sweep.
 
