@@ -215,6 +215,8 @@ the script used before, holds only a coherent tone: on the ideal loop at -6 dBFS
 On a coherent record the two read the same, because the shaped error near the tone is small:
 the model bench's records at tt read 53.45 and 51.05 dB with both, and the power mean of the
 agreement bench's 64 model records at tt moved by 0.002 dB (single records by 0 to 0.025 dB).
+The agreement bench's four transistor records, coherent as well, have not been run again
+with the fit.
 
 `tests/test_sndr.py` holds a sine 0.3, 0.5 and -0.17 of a bin off centre in white noise of
 known power within 0.3 dB of its SNDR, and the ideal loop with the tone 0.3 of a bin off
@@ -270,6 +272,12 @@ records drawn at random from the 64 miss the mean by more than 3 dB in 1.2% of 2
 By the same resampling, a model that matches the transistors exactly passes the 3 dB row in
 99% of draws, and one whose true error power is 1.5 dB off in 89 to 93% (the range covers
 both signs).
+
+With the OTA's compression (888ac9f) the same file, with its knots, gives a power mean of
+-56.80 dB over the 64 records (`model/run_model.py --params PARAMS --rate fast --cycles 512
+--amplitude 0.5 --tone-cycles 3 --noise off --mismatch off --records 64`). Against the
+transistors' -58.29 dB of the CI run of 58f53ae the difference would fall from 1.61 to
+1.49 dB, but the `agree` bench has not been run with this model.
 
 ## Tests
 
