@@ -167,7 +167,10 @@ block runs of `signoff sim -j 2 signoff/zebdualrate.toml model --corner tt` on 1
 
 The model rows below come from the parameter files of the same bench in `build/sweeps/blocks`
 (Model sweeps, Parameter files), with `model/params.py --model-only FILE` on each. With the
-linear OTA their first draws repeat the single records of the CI run to 0.01 dB. The first pair of columns is the model of a8b64f9, with the linear
+linear OTA their first draws repeat the single records of the CI run to 0.01 dB. The whole bench,
+`signoff sim -j 2 signoff/zebdualrate.toml model --corner CORNER` on b92ed5d and c44dd9d,
+printed the same rows at tt and ss_hot, in 5 minutes each (5.5 and 4.7 CPU-minutes of
+block runs). The first pair of columns is the model of a8b64f9, with the linear
 OTA, and the second that of 888ac9f, with the compression.
 
 | Corner | Lowest draw, linear OTA, 16 / 8 MS/s, dB | Power mean, linear OTA, dB | Lowest draw, 16 / 8 MS/s, dB | Power mean, 16 / 8 MS/s, dB | Icarus CPU-minutes, with compression |
