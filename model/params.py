@@ -13,8 +13,13 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# run as a file from the project root, the package lives one folder up
 sys.path.insert(0, str(ROOT))
+from model import run_model as runner  # noqa: E402
+from model.ideal_loop import band_fifth_bin  # noqa: E402
 from scripts.cores import run_in_order  # noqa: E402
+from scripts.sndr import SpectrumError, analyse_record  # noqa: E402
 
 BENCHES = ROOT / "benches"
 DECKS = BENCHES / "model"
@@ -22,18 +27,22 @@ DECKS = BENCHES / "model"
 RATES = {"fast": {"rate": 1, "period_s": 62.5e-9, "band_hz": 500e3},
          "slow": {"rate": 0, "period_s": 125e-9, "band_hz": 250e3}}
 
-# the specification's sigma limits, drawn once with a fixed seed in the model
+# the specification's sigma limits, drawn afresh for each model record
 COMPARATOR_OFFSET_SIGMA_V = 0.010
 DAC_UNIT_SIGMA = 0.005
-MISMATCH_SEED = 1
-NOISE_SEED = 1
+MISMATCH_DRAWS = 10
 MODEL_CYCLES = 8192
+MODEL_SETTLE = 64
+MINUS_6_DBFS = 10 ** (-6 / 20)
 
 # falling code steps that the delay to q is averaged over, at least
 MINIMUM_DELAY_STEPS = 3
 
 # the incremental gain at which the OTA counts as no longer following, against its gain at y = 0
 OUTPUT_LIMIT_GAIN_SHARE = 0.1
+
+# output levels of the compression knots on each side, as shares of the output limit
+COMPRESSION_SHARES = (0.3, 0.5, 0.65, 0.8, 0.9, 1.0)
 
 NOISE_LABEL = ("estimate from .noise of the network, DAC legs and OTA in the loop, referred to VIN "
                "and averaged over the band; the transistors are silent in transient")
@@ -262,6 +271,38 @@ def output_limit(current, output, summing, share=OUTPUT_LIMIT_GAIN_SHARE):
     return min(limits)
 
 
+def compression_knots(current, output, limit, shares=COMPRESSION_SHARES):
+    """Knots of the OTA's output compression as (linear output, output) pairs, negative side first.
+
+    The linear output is what the OTA would give with its gain at y = 0 held, taken from the
+    swept current, so each knot pairs it with the output that the transistors reach at the
+    same current. The knots lie at the given shares of the output limit on each side.
+    """
+    current = numpy.asarray(current, dtype=float)
+    output = numpy.asarray(output, dtype=float)
+    falls = (output[:-1] > 0) & (output[1:] <= 0)
+    rises = (output[:-1] < 0) & (output[1:] >= 0)
+    crossing = numpy.nonzero(falls | rises)[0]
+    if len(crossing) != 1:
+        raise ExtractionError(f"the OTA transfer crosses zero {len(crossing)} times, not once")
+    k = crossing[0]
+    centre = current[k] - output[k] * (current[k + 1] - current[k]) / (output[k + 1] - output[k])
+    slope = numpy.gradient(output, current)
+    gain = numpy.mean(slope[max(k - 1, 0):k + 3])
+
+    # y falls as the current rises, so both are turned round for the interpolation
+    rising = output[::-1] if gain < 0 else output
+    rising_current = current[::-1] if gain < 0 else current
+    if numpy.any(numpy.diff(rising) <= 0):
+        raise ExtractionError("the OTA transfer is not monotonic")
+    levels = [-limit * share for share in reversed(shares)] + [0.0] + [limit * share for share in shares]
+    if levels[0] < rising[0] or levels[-1] > rising[-1]:
+        raise ExtractionError(f"the OTA transfer does not reach ±{limit:.3f} V within the sweep")
+    linear = [gain * (numpy.interp(level, rising, rising_current) - centre) for level in levels]
+    linear[len(shares)] = 0.0
+    return [float(value) for value in linear], levels
+
+
 def inband_average(frequency, density):
     """Mean of a one-sided noise density (V/sqrt(Hz)) over its frequency span, in V^2/Hz."""
     frequency = numpy.asarray(frequency, dtype=float)
@@ -353,6 +394,7 @@ def evaluate(name, folder, log_text):
         values["fit"] = fit_ota(gain[:, 0], gain[:, 1] + 1j * gain[:, 3])
         transfer = read_columns(folder / "ota_transfer.txt", 4)
         values["output_limit_v"] = output_limit(transfer[:, 0], transfer[:, 1], transfer[:, 3])
+        values["compression"] = compression_knots(transfer[:, 0], transfer[:, 1], values["output_limit_v"])
         return values
     if name.startswith("network_"):
         return figures(log_text, NETWORK_FIGURES, name)
@@ -417,6 +459,8 @@ def parameter_file(results, corner, netlist, vref):
                 "pole2_hz": ota["fit"]["pole2_hz"],
                 "zero_hz": ota["fit"]["zero_hz"],
                 "output_limit_v": ota["output_limit_v"],
+                "compression_input_v": ota["compression"][0],
+                "compression_output_v": ota["compression"][1],
             },
             "adder": {
                 "alpha": adder["alpha"],
@@ -482,22 +526,45 @@ def summary(parameters, results):
 
 # the model
 
+def model_stimulus(rate, draw):
+    """Stimulus of the model record with mismatch draw 1, 2 ...: its own noise seed and tone phase."""
+    tone_cycles = band_fifth_bin(MODEL_CYCLES)
+    return {
+        "cycles": MODEL_CYCLES, "settle": MODEL_SETTLE, "amplitude": MINUS_6_DBFS,
+        "tone_hz": tone_cycles / (MODEL_CYCLES * RATES[rate]["period_s"]), "tone_cycles": tone_cycles,
+        "phase": (draw - 1) * 360.0 / MISMATCH_DRAWS, "dc": 0.0, "input_fs": MINUS_6_DBFS,
+        "noise": True, "seed": draw, "mismatch": True, "mismatch_seed": draw, "steps": 8,
+    }
+
+
 def run_model(parameters_path, rate, workdir):
-    """SNDR of the model at -6 dBFS, a fifth of the band, with noise and the fixed mismatch draw."""
+    """SNDR of the model at -6 dBFS, a fifth of the band, with noise, over the mismatch draws.
+
+    The records run one after another from one compile. Returns the SNDR of each draw and
+    the SNDR of the power means of tone and error over all of them.
+    """
     folder = workdir / f"model_{rate}"
-    record = folder / "dout.txt"
-    command = [sys.executable, str(ROOT / "model" / "run_model.py"), "--params", str(parameters_path),
-               "--rate", rate, "--cycles", str(MODEL_CYCLES), "--noise", "on", "--seed", str(NOISE_SEED),
-               "--mismatch", "on", "--mismatch-seed", str(MISMATCH_SEED), "--workdir", str(folder),
-               "--record", str(record)]
-    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    if result.returncode != 0:
-        raise ExtractionError(f"model/run_model.py failed at {rate} ({result.returncode}):\n{result.stdout}{result.stderr}")
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "sndr.py"), "--record", str(record), "--rate", rate],
-                            capture_output=True, text=True, cwd=ROOT)
-    if result.returncode != 0:
-        raise ExtractionError(f"scripts/sndr.py failed at {rate} ({result.returncode}):\n{result.stdout}{result.stderr}")
-    return figures(result.stdout, ["sndr_db"], f"sndr at {rate}")["sndr_db"]
+    readings, signal, error = [], 0.0, 0.0
+    try:
+        _, image = runner.prepare(parameters_path, rate, folder)
+        for draw in range(1, MISMATCH_DRAWS + 1):
+            text, _ = runner.run_record(image, model_stimulus(rate, draw), folder / f"dout_{draw:02d}.txt")
+            result = analyse_record(text, rate)
+            readings.append(result["sndr_db"])
+            signal += 0.5 * 10 ** (result["tone_dbfs"] / 10)
+            error += result["inband_error_power"]
+    except (runner.ModelError, SpectrumError) as failure:
+        raise ExtractionError(f"the model at {rate}: {failure}") from None
+    return readings, 10 * math.log10(signal / error)
+
+
+def model_rows(parameters_path, workdir):
+    """The model rows in both rates: the worst draw, with the power mean beside it."""
+    for rate in RATES:
+        readings, mean = run_model(parameters_path, rate, workdir)
+        print(f"model {rate}: mismatch draws 1 to {len(readings)}: " + " ".join(f"{value:.2f}" for value in readings))
+        print(f"sndr_{rate}_db = {min(readings):.2f}")
+        print(f"sndr_{rate}_mean_db = {mean:.2f}")
 
 
 def environment(name):
@@ -511,11 +578,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, at most")
     parser.add_argument("--no-model", action="store_true", help="write params.json and stop")
+    parser.add_argument("--model-only", metavar="PARAMS",
+                        help="run only the model rows from this parameter file, in --workdir")
+    parser.add_argument("--workdir", default="build/model/rows", help="folder for --model-only")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
     try:
+        if args.model_only:
+            model_rows(Path(args.model_only).resolve(), Path(args.workdir).resolve())
+            return 0
+
         workdir = Path(environment("SIGNOFF_DIR")).resolve()
         header = Path(environment("SIGNOFF_HEADER")).resolve()
         netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
@@ -536,8 +610,7 @@ def main(argv=None):
         if args.no_model:
             return 0
 
-        for rate in RATES:
-            print(f"sndr_{rate}_db = {run_model(parameters_path, rate, workdir):.2f}")
+        model_rows(parameters_path, workdir)
     except ExtractionError as error:
         print(f"params: {error}", file=sys.stderr)
         return 1

@@ -89,6 +89,37 @@ def test_output_limit_fails_without_the_fall():
         params.output_limit(current, output, summing)
 
 
+# output compression
+
+@pytest.mark.parametrize("low_v, high_v", [(0.9, 0.9), (0.7, 1.0)])
+def test_compression_knots_follow_the_transfer(low_v, high_v):
+    current, output, summing = transfer(low_v, high_v)
+    limit = params.output_limit(current, output, summing)
+    linear, levels = params.compression_knots(current, output, limit)
+
+    shares = params.COMPRESSION_SHARES
+    assert levels == pytest.approx([-limit * share for share in reversed(shares)] + [0.0]
+                                   + [limit * share for share in shares])
+    assert levels[0] == -limit and levels[-1] == limit
+    # the drive is the linear output here, so each knot sits on the inverse of the tanh
+    expected = [(high_v if level > 0 else low_v) * math.atanh(level / (high_v if level > 0 else low_v))
+                for level in levels]
+    assert linear == pytest.approx(expected, rel=0.01, abs=1e-6)
+
+
+def test_compression_knots_fail_short_of_the_limit():
+    current, output, summing = transfer(0.9, 0.9)
+    with pytest.raises(ExtractionError, match="does not reach"):
+        params.compression_knots(current, output, 0.95)
+
+
+def test_compression_knots_fail_on_a_fold():
+    current, output, _ = transfer(0.9, 0.9)
+    output[700] = output[705]
+    with pytest.raises(ExtractionError, match="not monotonic"):
+        params.compression_knots(current, output, 0.85)
+
+
 # network, DAC and noise
 
 ELEMENTS = {"r_input_g_ohm": 90e3, "r_input_a_ohm": 91e3, "r_dac_g_ohm": 89e3, "r_dac_a_ohm": 92e3,
@@ -220,3 +251,33 @@ def test_deck_with_a_missing_include_fails(tmp_path):
     netlist.write_text(".subckt core A B\n.ends core\n")
     with pytest.raises(ExtractionError, match="missing"):
         params.assemble_deck(deck, tmp_path / "header.spice", netlist)
+
+
+# model rows over the mismatch draws
+
+def test_each_draw_has_its_own_seeds_and_phase():
+    stimuli = [params.model_stimulus("fast", draw) for draw in range(1, params.MISMATCH_DRAWS + 1)]
+    assert params.MISMATCH_DRAWS >= 10
+    assert len({stimulus["mismatch_seed"] for stimulus in stimuli}) == params.MISMATCH_DRAWS
+    assert len({stimulus["seed"] for stimulus in stimuli}) == params.MISMATCH_DRAWS
+    assert len({stimulus["phase"] for stimulus in stimuli}) == params.MISMATCH_DRAWS
+    assert all(stimulus["mismatch"] and stimulus["noise"] for stimulus in stimuli)
+    assert stimuli[0]["tone_hz"] * 62.5e-9 * params.MODEL_CYCLES == pytest.approx(51)
+
+
+def test_model_rows_take_every_draw(tmp_path, monkeypatch):
+    monkeypatch.setattr(params, "MISMATCH_DRAWS", 3)
+    monkeypatch.setattr(params, "MODEL_CYCLES", 1024)
+    readings, mean = params.run_model(params.ROOT / "model" / "nominal.json", "fast", tmp_path)
+
+    records = sorted((tmp_path / "model_fast").glob("dout_*.txt"))
+    assert [record.name for record in records] == ["dout_01.txt", "dout_02.txt", "dout_03.txt"]
+    assert len(set(readings)) == 3
+    assert min(readings) < mean < max(readings)
+
+
+def test_model_rows_fail_with_the_model(tmp_path):
+    broken = tmp_path / "params.json"
+    broken.write_text((params.ROOT / "model" / "nominal.json").read_text().replace('"dc_gain": 1135.0', '"dc_gain": -1'))
+    with pytest.raises(ExtractionError, match="the model at fast"):
+        params.run_model(broken, "fast", tmp_path)
