@@ -4,9 +4,10 @@ CORNER ?= tt
 PYTHON ?= python3
 # The machine's cores, counted once. Command benches (model, agree) start their second and
 # later simulations on spare cores, which are held back from signoff's own count, so that no
-# more simulators run than there are cores.
+# more simulators run than there are cores. The agreement records, the longest work, have
+# the first claim on them.
 CORES := $(shell nproc)
-SPARE := $(shell n=$$(( ($(CORES) - 2) / 2 )); [ $$n -gt 2 ] && n=2; [ $$n -lt 0 ] && n=0; echo $$n)
+SPARE := $(shell n=$$(( ($(CORES) - 2) / 2 )); [ $$n -gt 3 ] && n=3; [ $$n -lt 0 ] && n=0; echo $$n)
 SIGNOFF_JOBS := $(shell echo $$(( $(CORES) - $(SPARE) )))
 SPARE_DIR := $(CURDIR)/build/cores
 SIGNOFF := ZEBDUALRATE_SPARE_CORES=$(SPARE_DIR) signoff

@@ -80,7 +80,7 @@ def run_simulations(workdir):
     blocks = block_tasks(folder, header, netlist)
     tasks = transistor_tasks(workdir, header, netlist) | blocks
     try:
-        done = run_in_order(tasks, len(tasks))
+        done = run_in_order(tasks, len(tasks), priority=True)
         results = {name: done[name][0] for name in blocks}
         parameters = parameter_file(results, os.environ["SIGNOFF_CORNER"], netlist, float(os.environ["SIGNOFF_VREF"]))
     except ExtractionError as error:

@@ -43,6 +43,8 @@ EXTRA = [
     ("mod_dc_fast", "trim_code", "TRIM code chosen", "", 0),
     ("mod_dc_fast", "loop_delay_q_ts", "Loop delay to the quantizer input, 16 MS/s", "Ts", 3),
     ("mod_dc_slow", "loop_delay_q_ts", "Loop delay to the quantizer input, 8 MS/s", "Ts", 3),
+    ("model", "sndr_fast_mean_db", "Model SNDR, power mean of the ten draws, 16 MS/s", "dB", 2),
+    ("model", "sndr_slow_mean_db", "Model SNDR, power mean of the ten draws, 8 MS/s", "dB", 2),
 ]
 
 
@@ -102,8 +104,10 @@ def cell(figures, corner, rates):
 
 
 def log_figure(run, bench, corner, name):
-    log = run / "spec" / bench / corner / "run.log"
-    if not log.is_file():
+    # a deck bench logs to run.log, a command bench to command.log
+    logs = [run / "spec" / bench / corner / log for log in ("run.log", "command.log")]
+    log = next((log for log in logs if log.is_file()), None)
+    if log is None:
         return None
     found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log.read_text(errors="replace"), re.MULTILINE)
     return float(found[-1]) if found else None

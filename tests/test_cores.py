@@ -1,5 +1,6 @@
 """Simulations of a command bench: its own core plus the shared spare ones."""
 
+import os
 import threading
 import time
 
@@ -102,3 +103,28 @@ def test_missing_spare_folder_fails(monkeypatch, tmp_path):
     monkeypatch.setenv(cores.SPARE_VARIABLE, str(tmp_path / "nowhere"))
     with pytest.raises(RuntimeError, match="not a folder"):
         cores.run_in_order({"one": lambda: 1}, 1)
+
+
+def test_priority_bench_takes_the_spares_first(monkeypatch, tmp_path):
+    # a bench without priority holds its own core and takes no spare while the other waits
+    folder = _spares(tmp_path, 2)
+    monkeypatch.setenv(cores.SPARE_VARIABLE, str(folder))
+    low = cores.Cores(3)
+    high = cores.Cores(3, priority=True)
+    (folder / f"{cores.WAITING}{os.getpid()}-1").touch()
+    with low.take():
+        assert low._yields()
+        assert high._acquire() is None
+        spare = high._acquire()
+        assert spare is not None
+        high._release(spare)
+    (folder / f"{cores.WAITING}{os.getpid()}-1").unlink()
+    assert not low._yields()
+
+
+def test_stale_waiting_marker_is_ignored(monkeypatch, tmp_path):
+    folder = _spares(tmp_path, 1)
+    monkeypatch.setenv(cores.SPARE_VARIABLE, str(folder))
+    # no process has this number
+    (folder / f"{cores.WAITING}4194305-1").touch()
+    assert not cores.Cores(2)._yields()
