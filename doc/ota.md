@@ -78,7 +78,7 @@ The DC gain agrees exactly. The old ota_ac left the OTA's input capacitance off 
 
 ### Extracted core
 
-Each figure comes from `signoff sim signoff/zebdualrate.toml BENCH --corner CORNER --at rate=0,1` with the core extracted (capacitance only) and the bias block and adder as schematics. Rate 1 is 16 MS/s.
+Each figure comes from `signoff sim signoff/zebdualrate.toml BENCH --corner CORNER --at rate=0,1` with the core extracted (capacitance only) and the bias block and adder as schematics. Rate 1 is 16 MS/s. These figures are of the core as drawn up to commit 119fbd0, with segmented resistors and many-finger devices. The core drawn now, with bent resistors, fewer fingers and large MIM bases, is in the layout notes, and its figures at every corner are in the datasheet.
 
 | Figure | Rate | tt | ss_hot | ss_cold | ff_cold | Row |
 |---|---|---|---|---|---|---|
