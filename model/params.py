@@ -117,15 +117,18 @@ def run_ngspice(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    # Messages go to a file of their own: ngspice writes them unbuffered, and in one shared
+    # file they can land inside a buffered figure line and cut it in two.
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as messages:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=messages)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     log_text = (folder / f"{name}.log").read_text(errors="replace")
-    failure = FAILURE.search(log_text)
+    message_text = (folder / f"{name}.err").read_text(errors="replace")
+    failure = FAILURE.search(log_text) or FAILURE.search(message_text)
     if process.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit {process.returncode}"
-        raise ExtractionError(f"ngspice failed on {deck} ({reason}), see {name}.log")
+        raise ExtractionError(f"ngspice failed on {deck} ({reason}), see {name}.log and {name}.err")
     return log_text, usage.ru_utime + usage.ru_stime
 
 

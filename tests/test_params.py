@@ -1,4 +1,5 @@
 import math
+import shutil
 
 import numpy
 import pytest
@@ -281,3 +282,23 @@ def test_model_rows_fail_with_the_model(tmp_path):
     broken.write_text((params.ROOT / "model" / "nominal.json").read_text().replace('"dc_gain": 1135.0', '"dc_gain": -1'))
     with pytest.raises(ExtractionError, match="the model at fast"):
         params.run_model(broken, "fast", tmp_path)
+
+
+def _deck(body):
+    return "messages kit-free deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n" + body + "\n.endc\n.end\n"
+
+
+def test_ngspice_messages_stay_out_of_the_figures(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    lines = "\n".join(f"echo padding line {index} of the buffered output" for index in range(300))
+    log, _ = params.run_ngspice(tmp_path / "run", "deck", _deck(lines + "\nlet value = 2.5\nprint value"))
+    assert params.figures(log, ["value"], "deck") == {"value": 2.5}
+    assert (tmp_path / "run" / "deck.err").is_file()
+
+
+def test_ngspice_error_message_fails_the_run(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    with pytest.raises(params.ExtractionError, match="deck.err"):
+        params.run_ngspice(tmp_path / "run", "deck", _deck("let x = v(nowhere)"))

@@ -127,7 +127,11 @@ trouble with node vref"), the signature of the second way above; the runs at the
 went on. So trtol=1 narrows the window and does not close it at 1e-3, and the tone benches went
 back to the configuration's 1e-4, which has not stopped in any tone run. The DC benches and the
 agreement records still run at 1e-3: their trajectories have ended in every CI run, and one
-that changes (a new netlist, corner or phase) can meet the same stop, which then voids the run.
+that changes (a new netlist, corner or phase) can meet the same stop, which then voids the run. The
+configuration's 1e-4 would cost them twice the time: the 42-cycle copy of mod_dc_fast above,
+with the PWL clock and the 2 ns limit, took 67 903 Newton iterations at 1e-4 against 35 071 at
+1e-3. The CI time cannot carry that, so the DC benches, the model bench's short runs of the
+whole modulator and the agreement records keep 1e-3, with that exposure.
 
 **What did not help, and why.** Solver options that leave the steps alone (KLU or Sparse, gmin,
 itl4 up to 500, abstol) stopped at the same instant, because the failing step is unchanged.
