@@ -164,8 +164,9 @@ a review of the finished design at commit 8c475ec.
        After either failure every retry starts from the diverged iterate, so the run stops.
        The benches' clock is a PWL with every corner of its edges a vertex, whose breakpoints
        ngspice keeps, with a 2 ns step limit, and every configuration sets trtol=1 (design
-       failure notes). The tone benches keep reltol 1e-4: at 1e-3 the ss_cold tone
-       record stopped 2.3 ns after an edge even with trtol=1.
+       failure notes). The tone benches and mod_dc_fast keep reltol 1e-4: at 1e-3 the
+       ss_cold tone record, and with the lean design the ss_cold DC run, stopped 2.3 ns after
+       an edge even with trtol=1.
      - ``tests/test_clock_steps.py`` on the kit-free case decks ``clock_edge_steps.sp`` and
        ``clock_edge_steps_pwl.sp``, and the clock and step limit of every clocked bench.
        ``dc_fast`` at every corner, ``comparator_offset`` over 30 samples, and the tone runs of

@@ -5,4 +5,7 @@ model mod_short_slow: zebdualrate at 8 MS/s, half-scale DC input, 8 settling and
 
 .include ../trim.inc
 
+* reltol 1e-3: 42 cycles at every corner, which have ended in every run (design failure notes)
+.options reltol=1e-3
+
 .include ../mod_dc.inc

@@ -128,10 +128,19 @@ went on. So trtol=1 narrows the window and does not close it at 1e-3, and the to
 back to the configuration's 1e-4, which has not stopped in any tone run. The DC benches and the
 agreement records still run at 1e-3: their trajectories have ended in every CI run, and one
 that changes (a new netlist, corner or phase) can meet the same stop, which then voids the run. The
-configuration's 1e-4 would cost them twice the time: the 42-cycle copy of mod_dc_fast above,
-with the PWL clock and the 2 ns limit, took 67 903 Newton iterations at 1e-4 against 35 071 at
-1e-3. The CI time cannot carry that, so the DC benches, the model bench's short runs of the
-whole modulator and the agreement records keep 1e-3, with that exposure.
+configuration's 1e-4 costs twice the time: the 42-cycle copy of mod_dc_fast above, with the
+PWL clock and the 2 ns limit, took 67 903 Newton iterations at 1e-4 against 35 071 at 1e-3.
+
+**Seen again with the lean design.** With the reworked retiming latches and the lean core
+layout, mod_dc_fast at ss_cold stopped at 5.0648 µs, 2.3 ns after the rising edge of cycle 81,
+in the comparators' decision ("Timestep too small ... trouble with node vref"), in two clean-clone
+runs of b6d59d9 and 0a6b8bc alike. A step limit of 1 ns stopped it at 5.0651 µs and one of
+0.5 ns at 17.877 µs, again 2.3 ns after an edge, so the step limit does not cover it, as
+above. At the configuration's 1e-4 the run ended, with 0% FS of DC error and a delay to q of
+0.519 Ts. So mod_dc_fast now runs at 1e-4 at every corner. The 8 MS/s DC run, which runs at tt
+alone, the model bench's 42-cycle runs and the agreement records, which runs at tt, keep 1e-3
+to hold the CI time: their trajectories ended in the CI run of 0a6b8bc at every corner they
+run at, and one that changes can meet the same stop.
 
 **What did not help, and why.** Solver options that leave the steps alone (KLU or Sparse, gmin,
 itl4 up to 500, abstol) stopped at the same instant, because the failing step is unchanged.
