@@ -20,17 +20,44 @@ ngspice subcircuit on the kit's sg13_lv MOS, rppd resistors and cap_cmim capacit
 
 ## Results
 
-The figures below come from one run, `.ci/run` on a clean clone of commit 0a6b8bc with an
-empty HOME on the 8-core machine with nothing else running, which ran `signoff run` on both
-configurations and ended @@VERDICT@@. The core (OTA, RC network, rate and trim
-switches) is its extracted layout with capacitance only, and every other block is schematic
+The figures below come from one run, `.ci/run` on a clean clone of commit 458ca99 with an
+empty HOME on the 8-core machine (CI time and CPU, below), which ran `signoff run` on both
+configurations and ended SIGNOFF PASS for `signoff/zebdualrate.toml` and for
+`signoff/zebdualrate_core.toml`. Later commits change the documents and the line that `.ci/run`
+prints at its end. The core (OTA, RC network, rate and trim switches) is its extracted layout with capacitance only, and every other block is schematic
 with junction areas and estimated wire loads. Limits are the specification's, except the rows
 marked (p), which are the project's own, and the OTA output range, whose 0.2 to 0.8 V is our
 design target from the level plan, not a requirement. `doc/datasheet.md` has every row.
 
-@@TABLE@@
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Model SNDR, lowest of ten draws, 16 / 8 MS/s, dB | 49.01 / 49.45 | 48.95 / 48.95 | 49.19 / 49.27 | 48.78 / 48.53 | at least 46 (stretch 50) |
+| Model SNDR, power mean of ten draws, 16 / 8 MS/s, dB | 51.32 / 51.55 | 51.33 / 50.58 | 51.41 / 51.49 | 51.42 / 50.85 |  |
+| Agreement, in-band error power, model against transistors, dB | 1.06 |  |  |  | at most 3 |
+| OTA unity-gain frequency, 16 MS/s, extracted, MHz | 81.7 | 63.7 | 62.0 | 106.2 | at least 60 |
+| OTA DC gain, 16 / 8 MS/s, extracted, dB | 61.4 / 62.0 | 57.5 / 58.2 | 63.3 / 63.2 | 62.7 / 63.3 | at least 50 |
+| Differential phase margin, 16 / 8 MS/s, extracted, deg | 68.6 / 55.0 | 72.6 / 58.7 | 73.8 / 58.0 | 63.5 / 50.3 | at least 45 |
+| CMFB phase margin, 16 / 8 MS/s, extracted, deg | 63.1 / 56.5 | 62.9 / 57.7 | 65.2 / 57.5 | 61.3 / 54.0 | at least 45 |
+| Bias current after supply ramp, µA | 20.8 | 23.4 | 12.3 | 20.6 | at least 5 |
+| DAC unit error sigma, 30 samples, % | 0.022 |  |  |  | at most 0.5 |
+| Comparator offset sigma, 30 samples, mV | 3.19 |  |  |  | at most 10 |
+| Outer quantizer threshold error, mV (p) | 1.25 | 1.23 | 1.33 | 1.75 | at most 6 |
+| a1' of the built network, 16 / 8 MS/s (p) | 0.350 / 0.350 | 0.348 / 0.348 | 0.370 / 0.370 | 0.348 / 0.348 | 0.317 to 0.388 |
+| a2' of the built network, 16 / 8 MS/s (p) | 0.724 / 0.698 | 0.726 / 0.697 | 0.748 / 0.718 | 0.716 / 0.693 | 0.660 to 0.760 |
+| DC input at half scale, 16 MS/s, % FS error | 0.00 | 0.00 | 0.00 | 0.26 | at most 2 |
+| DC input at half scale, 8 MS/s, % FS error | 0.26 |  |  |  | at most 2 |
+| Supply current, 16 MS/s, mA | 0.315 | 0.348 | 0.187 | 0.317 | at most 1.2 at tt (stretch 0.8) |
+| Supply current, 8 MS/s, mA | 0.179 |  |  |  |  |
+| TRIM code chosen | 3 | 0 | 0 | 7 |  |
+| Loop delay to the quantizer input, 16 MS/s, Ts | 0.518 | 0.521 | 0.519 | 0.515 | 0.52 ± 0.02 (budget) |
+| Loop delay to the quantizer input, 8 MS/s, Ts | 0.509 |  |  |  | 0.52 ± 0.02 (budget) |
+| OTA output range at half-scale DC, 16 MS/s, V | 0.33 to 0.71 | 0.34 to 0.71 | 0.32 to 0.72 | 0.32 to 0.72 | 0.2 to 0.8 (design target) |
+| Retiming and DWA check failures (p) | 0 | 0 | 0 | 0 | 0 |
+| Logic testbench failures, unknown outputs after reset | 0, 0 |  |  |  | 0, 0 |
+| Logic worst setup and hold slack, slow and fast corners, ns | 20.35, 0.157 |  |  |  | at least 0 |
+| Logic detailed-route violations | 0 |  |  |  | 0 |
 
-The core configuration (`signoff/zebdualrate_core.toml`) ended @@CORE_VERDICT@@: DRC shows no
+The core configuration (`signoff/zebdualrate_core.toml`) ended SIGNOFF PASS: DRC shows no
 error, LVS matches 106 devices and 16 ports, the planted layout fault is caught by LVS, and the
 unity-gain row holds on the extracted core alone. The core is 278.2 µm by 425.4 µm
 (118 352 µm²). Each resistor is one bent rppd PCell, the transistors have few wide fingers and
@@ -49,17 +76,52 @@ shares (`scripts/cores.py`), and the agreement records, the longest work of the 
 first claim on them. `.ci/run` prints its wall time and its CPU time, children included, at
 the end.
 
-@@TIMES@@
+| Run | Cores | Wall time, minutes | CPU-minutes | Verdict |
+|---|---|---|---|---|
+| 458ca99, the run above | 8, nothing else running but a 26-second run of the core configuration in its first minute | 72.4 | 402 | SIGNOFF PASS on both configurations |
+| 0a6b8bc | 8, nothing else running | 57.7, the core configuration not reached | 337 | SIGNOFF FAIL: dc_fast stopped at ss_cold and the model bench lost a figure at ff_cold, both mended since (design failure notes and the block runs' message file) |
+| b6d59d9 | 2 (`taskset -c 0,1`), beside a run on the other six | stopped after 43.5 | | not finished |
+
+The 2-core run was stopped by hand after 43.5 minutes. By then pytest, the model bench at three
+corners, ota_ac, ota_stb, bias_start and 18 of the 30 comparator samples had run, and the first
+agreement record had used 22 CPU-minutes without ending. With two cores the agreement bench
+runs its four records one after the other, more than 90 minutes on its own, so the 2-core case
+is far above the 100 minutes that CI's limit leaves. On 8 cores the agreement records run at
+once from the second minute to the 40th. The four 16 MS/s DC runs, at reltol 1e-4 since the
+stop of the 0a6b8bc run, start only after the 60 mismatch samples, at the 21st minute, and
+take until the 50th, so the benches end at the 55th minute. The planted faults then take 16
+minutes more, most of it the direct-path fault, which runs the model bench at tt twice (on a
+clean copy and on the patched one).
 
 CPU-minutes by bench and corner in the 8-core run, from `scripts/cpu_profile.py`, which sampled
-every simulator and layout tool of the run once a second (so each process is counted up to
-its last sample). A bench's planted-fault runs are counted apart.
+the run's processes once a second, so each is counted up to its last sample. It counted the
+ngspice, vvp and Icarus processes. KLayout, Magic, Netgen, Yosys and OpenROAD are on its list
+too, and none of them showed in its samples. A bench's planted-fault runs are counted apart. It
+never saw more than 8 simulators at once.
 
-@@CPU@@
+| Bench | tt | ss_hot | ss_cold | ff_cold | Without corner | Minutes into the run |
+|---|---|---|---|---|---|---|
+| agree | 141.8 |  |  |  |  | 2 to 40 |
+| mod_dc_fast | 27.5 | 27.1 | 29.1 | 27.7 |  | 21 to 50 |
+| model | 9.9 | 9.9 | 10.9 | 10.4 |  | 2 to 13 |
+| cmp_offset | 34.2 |  |  |  |  | 11 to 22 |
+| direct_path_unit_width fault: model | 21.3 |  |  |  |  | 56 to 72 |
+| mod_dc_slow | 14.7 |  |  |  |  | 41 to 55 |
+| cmp_thresholds | 3.5 | 3.1 | 3.3 | 3.2 |  | 50 to 55 |
+| fault dwa_rotation_swap (nested run) |  |  |  |  | 7.9 | 56 to 63 |
+| clocking_tb | 1.6 | 1.9 | 2.1 | 2.1 |  | 49 to 52 |
+| outside signoff (pytest, layout) |  |  |  |  | 1.3 | 0 to 2 |
+| ota_stb | 0.1 |  |  |  |  | 11 to 11 |
+| ota_ac |  |  |  |  |  | 10 to 11 |
+| fault overload_count_early (nested run) |  |  |  |  | 0.1 | 56 to 56 |
+| core configuration: ota_ac |  |  |  |  |  | 72 to 72 |
+| logic_tb | 0.1 |  |  |  |  | 48 to 48 |
+| dac_match | 0.1 |  |  |  |  | 21 to 21 |
+| all | | | | | 395.4 | |
 
-The agreement records dominate. Each is a 512-cycle tone record of the whole modulator with
-the extracted core, and each cycle of the whole modulator takes about 800 Newton iterations
-(design failure notes). The CI time is still open (Open items).
+The agreement records take a third of the CPU time. Each is a 512-cycle tone record of the
+whole modulator with the extracted core, and each cycle of the whole modulator takes about 800
+Newton iterations (design failure notes). The CI time is still open (Open items).
 
 ### The loop model and the output logic
 
@@ -84,7 +146,7 @@ testbench runs with its own stimulus and then around the loop model, and the sto
 flow routes it on the kit's standard cells.
 
 Four planted faults are caught: a DWA wiring slip by `clocking_tb`, direct-path resistors at
-the DAC units' width by the model row at tt (@@DPFAULT@@), an overload counter that fires a
+the DAC units' width by the model row at tt (39.56 and 39.26 dB at 16 and 8 MS/s), an overload counter that fires a
 cycle early by `logic_tb`, and a missing MIM top-via row by LVS, all in the run above.
 
 ![model spectrum](doc/img/model_spectrum_tt_fast.png)
@@ -133,7 +195,17 @@ The spectrum is the tt run of 060b7a2:
 
 ### Changing the rate
 
-@@RATE@@
+RATE and the clock may change together while the modulator runs. `make rate_change` runs 40
+cycles at 16 MS/s and then 130 at 8 MS/s with a half-scale DC input at tt, RATE falling a
+quarter of a period before the first slow clock edge, and `scripts/rate_change.py` counts the
+slow cycles until the OTA output stays within the range that it settles to. One run was made,
+on the circuits of commit 77c9933 (before the retiming latches were reworked), whose deck read
+the first slow cycle 0.9 of a fast period after its edge; the record was read again by the
+script of 39b8b5d, which mended that indexing. The OTA output swung to 0.25 and 0.78 V a side
+as the slow banks switched in, one code of 1 followed, and the output was back within its
+settled range after 4 slow cycles, with a mean of 0.497 of full scale from there on. So we
+discard 4 cycles after a rate change. Holding the unused bank's plates at a defined level was
+not tried.
 
 ## Pins
 
@@ -197,8 +269,8 @@ of ngspice that stopped the whole-modulator runs (`doc/failures.md`).
 ## Open items
 
 `signoff/pending` lists every row and part that is not met or not built yet, with its reason,
-and `make test` prints it at the end. It holds one item, the CI time: CI takes about two hours
-on 8 cores, because the whole-modulator runs on the extracted core are long (about 38
-CPU-minutes for the 16 MS/s DC run, about 50 at 8 MS/s and about 60 for each of the four
-agreement records), so it is far from the 30 minutes that the specification aims at. Its row
-gives the three attempts made.
+and `make test` prints it at the end. It holds one item, the CI time. CI took 72 minutes on 8
+cores, well over twice the 30 minutes that the specification aims at, and takes far more than
+100 minutes on 2 cores. The four agreement records, about 33 CPU-minutes each with the machine full, set the
+critical path, and each cycle of the whole modulator still costs about 800 Newton iterations.
+Its row gives the three attempts made.
