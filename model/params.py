@@ -432,6 +432,14 @@ def run_blocks(workdir, header, netlist, most):
 
 # the parameter file
 
+def write_parameter_file(results, corner, netlist, vref, folder):
+    """The parameters of the block runs' results, written to folder/params.json, and that path."""
+    parameters = parameter_file(results, corner, netlist, vref)
+    path = folder / "params.json"
+    path.write_text(json.dumps(parameters, indent=2) + "\n")
+    return parameters, path
+
+
 def netlist_kind(netlist):
     text = Path(netlist).read_text()
     if re.search(r"^\*\s*core, extracted", text, re.MULTILINE | re.IGNORECASE):
@@ -600,9 +608,7 @@ def main(argv=None):
         vref = float(environment("SIGNOFF_VREF"))
 
         results, costs = run_blocks(workdir, header, netlist, args.jobs)
-        parameters = parameter_file(results, corner, netlist, vref)
-        parameters_path = workdir / "params.json"
-        parameters_path.write_text(json.dumps(parameters, indent=2) + "\n")
+        parameters, parameters_path = write_parameter_file(results, corner, netlist, vref, workdir)
 
         print(f"params: {parameters_path} ({parameters['netlist']})")
         for name, seconds in costs.items():

@@ -3,12 +3,11 @@
 
 Runs as signoff's command bench agree: four transistor records with the tone at 0, 45, 90
 and 135 degrees (no two of them mirror images, whose error powers would be equal), and 64
-model records with the parameters that the block runs give at the same corner. Noise is off on both sides and the model draws no
-mismatch, because the transistor records have neither.
+model records with the parameters that the block runs give at the same corner. Noise is off
+on both sides and the model draws no mismatch, because the transistor records have neither.
 """
 
 import argparse
-import json
 import math
 import os
 import subprocess
@@ -18,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.ideal_loop import band_fifth_bin  # noqa: E402
-from model.params import ExtractionError, assemble_deck, block_tasks, parameter_file, run_ngspice  # noqa: E402
+from model.params import ExtractionError, assemble_deck, block_tasks, run_ngspice, write_parameter_file  # noqa: E402
 from scripts.cores import run_in_order  # noqa: E402
 from scripts.decode import RecordError  # noqa: E402
 from scripts.sndr import SpectrumError, analyse_record  # noqa: E402
@@ -82,11 +81,10 @@ def run_simulations(workdir):
     try:
         done = run_in_order(tasks, len(tasks), priority=True)
         results = {name: done[name][0] for name in blocks}
-        parameters = parameter_file(results, os.environ["SIGNOFF_CORNER"], netlist, float(os.environ["SIGNOFF_VREF"]))
+        _, path = write_parameter_file(results, os.environ["SIGNOFF_CORNER"], netlist, float(os.environ["SIGNOFF_VREF"]),
+                                       folder)
     except ExtractionError as error:
         raise AgreeError(str(error)) from error
-    path = folder / "params.json"
-    path.write_text(json.dumps(parameters, indent=2) + "\n")
     return [done[f"transistor_{phase}"] for phase in TRANSISTOR_PHASES], path
 
 
