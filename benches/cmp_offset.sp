@@ -18,7 +18,6 @@ RREF vrefs vref 10
 .include clock.inc
 RCLK clks clkd 50
 XCKD clk clkd vdd 0 sg13g2_buf_4
-XCKI clkn clk vdd 0 sg13g2_inv_1
 
 * Differential input at 0.30 V common mode, a ramp over the cycles from
 * center-span/2 to center+span/2 after a hold, plus an overdrive that alternates
@@ -41,11 +40,13 @@ CQN qn 0 100f
 XLAD vref 0 th tm tl ladder
 XCMP vddc 0 clk qp qn tm tm outp outn comparator
 
-* retiming flop and one gate on each output
-XFP fpq fpqn clkn outp vdd vdd 0 sg13g2_dfrbp_1
-XFN fnq fnqn clkn outn vdd vdd 0 sg13g2_dfrbp_1
-XGP gp outp vdd 0 sg13g2_inv_1
-XGN gn outn vdd 0 sg13g2_inv_1
+* The clocking block's load on C1 and C1B as gate-only devices. C1 meets a NOR input,
+* the retiming latch's gate, three rotation gates and, through the one that conducts,
+* an inverter and a latch. C1B meets the latch's other gate and a NOR input.
+XLPN 0 outp 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+XLPP vdd outp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=5
+XLNN 0 outn 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XLNP vdd outn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 
 .control
 let tclk = 62.5e-9

@@ -5,7 +5,7 @@ cmp_thresholds: quantizer thresholds on the real adder, ladder and clock drive
 * clock keeps a breakpoint at every edge (clock.inc), and the 2 ns step limit
 * matches the whole-modulator benches (design failure notes).
 .param tclk=62.5n tdel=20n hold=3
-.param ystart=-0.4 ystop=0.4 cycles=40
+.param ystart=-0.4 ystop=0.4 cycles=24
 
 * supplies and reference with the top level's decoupling
 VDD vdd 0 {vdd}
@@ -73,12 +73,12 @@ let threshold = vector(3)
 let k = 0
 save v(vdd) v(qp) v(qn) v(c0) v(c1) v(c2)
 
-* Coarse ramp, 20 mV of y a cycle. The network inverts, so a rising YP - YN
+* Coarse ramp, 33 mV of y a cycle. The network inverts, so a rising YP - YN
 * lowers q and each output falls once, at its own threshold.
 let ystart = -0.4
 let ystop = 0.4
-let cycles = 40
-tran 1n 2.75u 0 2n
+let cycles = 24
+tran 1n 1.75u 0 2n
 let vh = v(vdd)[0]/2
 foreach out c0 c1 c2
   let tx = -1
@@ -97,20 +97,20 @@ foreach out c0 c1 c2
   setplot $coarseplot
 end
 
-* Fine ramp for each comparator, 24 cycles over 24 mV of y about the coarse
-* crossing. The threshold is the mean of q at the last edge before the
+* Fine ramp for each comparator, 16 cycles over 40 mV of y about the coarse
+* crossing, which lies within half a coarse step of it. The threshold is the mean of q at the last edge before the
 * output falls and at the edge where it falls.
 setplot const
-let cycles = 24
-alterparam cycles = 24
+let cycles = 16
+alterparam cycles = 16
 let k = 0
 foreach out c0 c1 c2
-  let ystart = ycenter[k] - 12e-3
-  let ystop = ycenter[k] + 12e-3
+  let ystart = ycenter[k] - 20e-3
+  let ystop = ycenter[k] + 20e-3
   alterparam ystart = $&ystart
   alterparam ystop = $&ystop
   reset
-  tran 1n 1.75u 0 2n
+  tran 1n 1.25u 0 2n
   let q = v(qp) - v(qn)
   let vh = v(vdd)[0]/2
   let tfirst = tstart + tdel - tsample

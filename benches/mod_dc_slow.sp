@@ -1,7 +1,7 @@
-zebdualrate at 8 MS/s: half-scale DC input, 32 settling and 256 decoded cycles
+zebdualrate at 8 MS/s: half-scale DC input, 16 settling and 256 decoded cycles
 .include ../circuits/zebdualrate.spice
 .param vref=0.5
-.param period=125n settle=32 cycles=256 input_fs=0.5
+.param period=125n settle=16 cycles=256 input_fs=0.5
 .param rateon=0
 
 .include trim.inc

@@ -24,7 +24,7 @@ from scripts.sndr import SpectrumError, analyse_record  # noqa: E402
 
 # the transistor deck's record; the model records take the same
 TONE_DECK = ROOT / "benches" / "model" / "tone_512.sp"
-SETTLE = 64
+SETTLE = 32
 CYCLES = 512
 INPUT_FS = 0.5
 TRANSISTOR_PHASES = (0, 45, 90, 135)

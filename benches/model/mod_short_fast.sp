@@ -1,11 +1,11 @@
-model mod_short_fast: zebdualrate at 16 MS/s, half-scale DC input, 8 settling and 32 decoded cycles for the loop delays
+model mod_short_fast: zebdualrate at 16 MS/s, half-scale DC input, 8 settling and 20 decoded cycles for the loop delays
 .include ../../circuits/zebdualrate.spice
-.param period=62.5n settle=8 cycles=32 input_fs=0.5
+.param period=62.5n settle=8 cycles=20 input_fs=0.5
 .param rateon=1
 
 .include ../trim.inc
 
-* reltol 1e-3: 42 cycles at every corner, which have ended in every run (design failure notes)
+* reltol 1e-3: 28 cycles at every corner, the first 28 of the 42-cycle runs that ended in every run (design failure notes)
 .options reltol=1e-3
 
 .include ../mod_dc.inc

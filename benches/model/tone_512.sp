@@ -1,6 +1,6 @@
-agree: zebdualrate at 16 MS/s, -6 dBFS tone at one fifth of the band, 64 settling and 512 decoded cycles
+agree: zebdualrate at 16 MS/s, -6 dBFS tone at one fifth of the band, 32 settling and 512 decoded cycles
 .include ../../circuits/zebdualrate.spice
-.param period=62.5n settle=64 cycles=512 input_fs=0.5 tone_cycles=3
+.param period=62.5n settle=32 cycles=512 input_fs=0.5 tone_cycles=3
 .param rateon=1
 
 .include ../trim.inc

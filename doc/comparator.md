@@ -69,16 +69,17 @@ the real adder, whose direct-path units are held at one code, and the three comp
 the real ladder with VREF decoupled by the top level's 2 pF. The clock comes from a 50 Ω source
 with 200 ps edges, the top level's pad and wire, and inverters equal to the clocking block's
 CLKB and CLKQ drive, with the rest of the CLKB load as gate-only devices. The search is limited
-by count. A coarse ramp of 40 cycles (about 10 mV of q a cycle) finds each crossing, and a fine
-ramp of 24 cycles (about 0.5 mV of q a cycle) around it gives each threshold as the mean of q
-at the last two edges, with q = QP - QN read 1 ns before each rising edge. It prints
+by count. A coarse ramp of 24 cycles (about 17 mV of q a cycle) finds each crossing, and a fine
+ramp of 16 cycles (about 1.3 mV of q a cycle) over twice the coarse step around it gives each
+threshold as the mean of q at the last two edges, with q = QP - QN read 1 ns before each rising
+edge, so a threshold is read to within about 0.6 mV. It prints
 `threshold_low_mv`, `threshold_mid_mv`, `threshold_high_mv` and `threshold_error_max_mv`, the
 larger error of the outer two against ±60 mV.
 
 `cmp_offset` drives the threshold-0 comparator, with both references on the ladder's TM tap,
-from a 0.30 V common mode through 15 kΩ and 100 fF per side. Each output drives the D input of
-a sg13g2_dfrbp_1 and a sg13g2_inv_1, and the clock comes from a 50 Ω source with 200 ps edges
-through a sg13g2_buf_4. One run is one mismatch sample. It prints `offset_mv`, the decision
+from a 0.30 V common mode through 15 kΩ and 100 fF per side. Each output carries the load that
+the clocking block puts on C1 or C1B, as gate-only devices (2u/5u and 1u/2u of NMOS and PMOS),
+and the clock comes from a 50 Ω source with 200 ps edges through a sg13g2_buf_4. One run is one mismatch sample. It prints `offset_mv`, the decision
 time `decision_ns` and the comparator's current `idd_ua`.
 
 ## Results
@@ -96,6 +97,11 @@ corners):
 
 These are for the adder with 182.6 kΩ direct-path units. With the 178 kΩ units just before,
 the same command gave errors of 0.40, 0.37, 0.13 and 0.91 mV.
+
+The table was read with the earlier ramps of 40 and 24 cycles, which resolve about 0.25 mV.
+With the shorter ramps that the bench now has, `signoff sim signoff/zebdualrate.toml
+cmp_thresholds --corner tt` on the circuits of bc341cf gave -59.22, -0.58 and 58.47 mV, an
+error of 1.53 mV, in 69 CPU seconds against 93 before.
 
 With the first-cut comparator (4u/0.13u tail, DA and DB reset, 100 kΩ ladder with 0.25 pF
 taps) and the 20 kΩ adder, the bench gave -84.64, -0.04 and +84.56 mV at tt, an error of

@@ -142,6 +142,29 @@ alone, the model bench's 42-cycle runs and the agreement records, which runs at 
 to hold the CI time: their trajectories ended in the CI run of 0a6b8bc at every corner they
 run at, and one that changes can meet the same stop.
 
+**Cheaper steps, tried for the CI time.** These runs used the circuits of bc341cf, on the
+extracted core, one ngspice thread each with the machine full.
+
+- The trapezoidal rule at 1e-3 with trtol=1 took 26 205 Newton iterations on the 42-cycle copy
+  of mod_dc_fast at tt against 34 081 for Gear, and mod_dc_fast ran to its end with it at all
+  four corners, ss_cold included. The agreement record with the tone at 0 degrees then stopped
+  at 5.3135 µs, 1.0 ns after the rising edge of cycle 85, in a decision ("Timestep too small
+  ... trouble with node vref"), where Gear at 1e-3 had ended all four records. So the
+  trapezoidal rule moves the stop as well, and it was not kept. With trtol=7 it stopped at
+  63.5 ns at tt, and trtol=3 saved nothing against trtol=1 (51 against 50 CPU seconds).
+- `.option newtrunc` stopped mod_dc_fast at ss_cold at 1e-3 at the same 5.06485 µs as without
+  it.
+- Gear at the configuration's 1e-4 with trtol=3 ran mod_dc_fast to its end at all four
+  corners (`signoff sim -j 4 signoff/zebdualrate.toml mod_dc_fast --corner
+  tt,ss_hot,ss_cold,ff_cold`), with DC errors of 0, 0, 0.26 and 0.26% FS at tt, ss_hot,
+  ss_cold and ff_cold and delays to q of 0.518 to 0.521 Ts, in 52 CPU-minutes for the four.
+  Its truncation-error tolerance, which scales with trtol times reltol, is three times that of
+  trtol=1 at 1e-4 and a third of that of the 1e-3 runs, and its Newton tolerance is the
+  configuration's. mod_dc_fast now runs with it. The 8 MS/s DC run, the model bench's short
+  runs and the agreement records keep Gear at 1e-3 with trtol=1. They now end earlier than
+  before (16 and 32 settling cycles instead of 32 and 64, 20 decoded cycles in the short runs
+  instead of 32), and their trajectories are the first part of ones that ended.
+
 **What did not help, and why.** Solver options that leave the steps alone (KLU or Sparse, gmin,
 itl4 up to 500, abstol) stopped at the same instant, because the failing step is unchanged.
 With the 2 ns limit, options that change the step sequence (reltol, trtol, trap, maxord, the

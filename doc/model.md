@@ -257,10 +257,11 @@ took 31 s in all (`python3 model/run_model.py --rate fast --noise off --cycles 5
 The `agree` bench (`scripts/agree.py`) compares the in-band error power of the model with that
 of the transistors at tt in the fast rate, with the noise off on both sides and no mismatch
 draw in the model, because the transistor records have neither. It runs the model bench's
-block runs for the tt parameter file beside four 512-cycle transistor records (64 settling
-cycles, the tone at bin 3 with phases of 0, 90, 180 and 270 degrees, one ngspice thread each,
-reltol 1e-3 as in the DC benches), then 64 model records with the phase stepped by 5.6
-degrees. It prints each transistor record's error power, the two power means and their
+block runs for the tt parameter file beside four 512-cycle transistor records (32 settling
+cycles, the tone at bin 3 with phases of 0, 45, 90 and 135 degrees, one ngspice thread each,
+trapezoidal steps at reltol 1e-3 as in the DC benches), then 64 model records with the phase
+stepped by 5.6 degrees. Phases 180 degrees apart would give mirror images of one record with
+equal error powers, so the four phases lie within half a turn. It prints each transistor record's error power, the two power means and their
 difference (`error_power_delta_db`).
 
 A 512-cycle record has only 15 bins in the band, so its error power scatters widely. The 64

@@ -80,9 +80,11 @@ rate takes the same values. RATE does not reach the comparators, the ladder or t
 comparator decides about 1.4 ns after the rising edge, long before the next edge in either rate.
 
 The delays come from a short run of the whole modulator in each rate with a half-scale DC
-input, 8 settling and 32 decoded cycles. The code falls about every third cycle there, which
-gave 13 and 10 falling steps at tt for `loop_delay_q_ts` to average over, and the bench fails
-with fewer than three. With 16 decoded cycles ss_hot had only three in the fast rate.
+input, 8 settling and 20 decoded cycles. The code falls about every fourth cycle there, and
+the bench fails with fewer than three falling steps for `loop_delay_q_ts` to average over.
+The steps hardly differ: in the 32-cycle run at tt on bc341cf the eight delays to q of the
+fast rate lay within 0.03 ps of each other. With 16 decoded cycles an earlier design had only
+three steps at ss_hot in the fast rate.
 A zero input gave no more at tt (two steps in 8 cycles), because the loop
 then tends to hold each code for two cycles.
 
