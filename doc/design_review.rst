@@ -179,7 +179,7 @@ a review of the finished design at commit 8c475ec.
      - ``make`` counts the cores once. signoff gets all but a few spare ones (``-j``), and the
        command benches start their second and later simulations only on a spare core, taken
        through lock files that every bench of the run shares (``scripts/cores.py``). The model
-       bench takes at most one spare core, and the logic flow takes one core.
+       bench takes at most two spare cores, and the logic flow takes one core.
      - ``tests/test_cores.py`` (the cap, the shared spares, the order, a failure).
        ``scripts/cpu_profile.py`` around the clean-clone CI run of the README, which counts the
        simulators that ran at once and gives the CPU table.

@@ -20,38 +20,38 @@ ngspice subcircuit on the kit's sg13_lv MOS, rppd resistors and cap_cmim capacit
 
 ## Results
 
-The figures below come from one run, `.ci/run` on a clean clone of commit 458ca99 with an
+The figures below come from one run, `.ci/run` on a clean clone of commit 317a009 with an
 empty HOME on the 8-core machine (CI time and CPU, below), which ran `signoff run` on both
 configurations and ended SIGNOFF PASS for `signoff/zebdualrate.toml` and for
-`signoff/zebdualrate_core.toml`. Later commits change the documents and the line that `.ci/run`
-prints at its end. The core (OTA, RC network, rate and trim switches) is its extracted layout with capacitance only, and every other block is schematic
+`signoff/zebdualrate_core.toml`. Later commits change only the documents and the list of open
+items. The core (OTA, RC network, rate and trim switches) is its extracted layout with capacitance only, and every other block is schematic
 with junction areas and estimated wire loads. Limits are the specification's, except the rows
 marked (p), which are the project's own, and the OTA output range, whose 0.2 to 0.8 V is our
 design target from the level plan, not a requirement. `doc/datasheet.md` has every row.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Model SNDR, lowest of ten draws, 16 / 8 MS/s, dB | 49.01 / 49.45 | 48.95 / 48.95 | 49.19 / 49.27 | 48.78 / 48.53 | at least 46 (stretch 50) |
-| Model SNDR, power mean of ten draws, 16 / 8 MS/s, dB | 51.32 / 51.55 | 51.33 / 50.58 | 51.41 / 51.49 | 51.42 / 50.85 |  |
-| Agreement, in-band error power, model against transistors, dB | 1.06 |  |  |  | at most 3 |
+| Model SNDR, lowest of ten draws, 16 / 8 MS/s, dB | 48.17 / 48.96 | 49.77 / 49.14 | 49.76 / 49.01 | 48.71 / 49.45 | at least 46 (stretch 50) |
+| Model SNDR, power mean of ten draws, 16 / 8 MS/s, dB | 50.99 / 50.88 | 51.50 / 51.24 | 51.45 / 51.45 | 51.54 / 51.35 |  |
+| Agreement, in-band error power, model against transistors, dB | 0.76 |  |  |  | at most 3 |
 | OTA unity-gain frequency, 16 MS/s, extracted, MHz | 81.7 | 63.7 | 62.0 | 106.2 | at least 60 |
 | OTA DC gain, 16 / 8 MS/s, extracted, dB | 61.4 / 62.0 | 57.5 / 58.2 | 63.3 / 63.2 | 62.7 / 63.3 | at least 50 |
 | Differential phase margin, 16 / 8 MS/s, extracted, deg | 68.6 / 55.0 | 72.6 / 58.7 | 73.8 / 58.0 | 63.5 / 50.3 | at least 45 |
 | CMFB phase margin, 16 / 8 MS/s, extracted, deg | 63.1 / 56.5 | 62.9 / 57.7 | 65.2 / 57.5 | 61.3 / 54.0 | at least 45 |
 | Bias current after supply ramp, µA | 20.8 | 23.4 | 12.3 | 20.6 | at least 5 |
 | DAC unit error sigma, 30 samples, % | 0.022 |  |  |  | at most 0.5 |
-| Comparator offset sigma, 30 samples, mV | 3.19 |  |  |  | at most 10 |
-| Outer quantizer threshold error, mV (p) | 1.25 | 1.23 | 1.33 | 1.75 | at most 6 |
+| Comparator offset sigma, 30 samples, mV | 4.45 |  |  |  | at most 10 |
+| Outer quantizer threshold error, mV (p) | 1.53 | 1.56 | 1.61 | 1.51 | at most 6 |
 | a1' of the built network, 16 / 8 MS/s (p) | 0.350 / 0.350 | 0.348 / 0.348 | 0.370 / 0.370 | 0.348 / 0.348 | 0.317 to 0.388 |
 | a2' of the built network, 16 / 8 MS/s (p) | 0.724 / 0.698 | 0.726 / 0.697 | 0.748 / 0.718 | 0.716 / 0.693 | 0.660 to 0.760 |
-| DC input at half scale, 16 MS/s, % FS error | 0.00 | 0.00 | 0.00 | 0.26 | at most 2 |
+| DC input at half scale, 16 MS/s, % FS error | 0.00 | 0.00 | 0.26 | 0.26 | at most 2 |
 | DC input at half scale, 8 MS/s, % FS error | 0.26 |  |  |  | at most 2 |
 | Supply current, 16 MS/s, mA | 0.315 | 0.348 | 0.187 | 0.317 | at most 1.2 at tt (stretch 0.8) |
 | Supply current, 8 MS/s, mA | 0.179 |  |  |  |  |
 | TRIM code chosen | 3 | 0 | 0 | 7 |  |
 | Loop delay to the quantizer input, 16 MS/s, Ts | 0.518 | 0.521 | 0.519 | 0.515 | 0.52 ± 0.02 (budget) |
 | Loop delay to the quantizer input, 8 MS/s, Ts | 0.509 |  |  |  | 0.52 ± 0.02 (budget) |
-| OTA output range at half-scale DC, 16 MS/s, V | 0.33 to 0.71 | 0.34 to 0.71 | 0.32 to 0.72 | 0.32 to 0.72 | 0.2 to 0.8 (design target) |
+| OTA output range at half-scale DC, 16 MS/s, V | 0.32 to 0.72 | 0.34 to 0.71 | 0.32 to 0.71 | 0.32 to 0.72 | 0.2 to 0.8 (design target) |
 | Retiming and DWA check failures (p) | 0 | 0 | 0 | 0 | 0 |
 | Logic testbench failures, unknown outputs after reset | 0, 0 |  |  |  | 0, 0 |
 | Logic worst setup and hold slack, slow and fast corners, ns | 20.35, 0.157 |  |  |  | at least 0 |
@@ -78,50 +78,54 @@ the end.
 
 | Run | Cores | Wall time, minutes | CPU-minutes | Verdict |
 |---|---|---|---|---|
-| 458ca99, the run above | 8, nothing else running but a 26-second run of the core configuration in its first minute | 72.4 | 402 | SIGNOFF PASS on both configurations |
-| 0a6b8bc | 8, nothing else running | 57.7, the core configuration not reached | 337 | SIGNOFF FAIL: dc_fast stopped at ss_cold and the model bench lost a figure at ff_cold, both mended since (design failure notes and the block runs' message file) |
-| b6d59d9 | 2 (`taskset -c 0,1`), beside a run on the other six | stopped after 43.5 | | not finished |
+| 317a009, the run above | 8, nothing else running | 29.8 | 163 | SIGNOFF PASS on both configurations |
+TWOCORE_ROW
+| 458ca99, before the changes below | 8, nothing else running but a 26-second run of the core configuration in its first minute | 72.4 | 402 | SIGNOFF PASS on both configurations |
 
-The 2-core run was stopped by hand after 43.5 minutes. By then pytest, the model bench at three
-corners, ota_ac, ota_stb, bias_start and 18 of the 30 comparator samples had run, and the first
-agreement record had used 22 CPU-minutes without ending. With two cores the agreement bench
-runs its four records one after the other, more than 90 minutes on its own, so the 2-core case
-is far above the 100 minutes that CI's limit leaves. On 8 cores the agreement records run at
-once from the second minute to the 40th. The four 16 MS/s DC runs, at reltol 1e-4 since the
-stop of the 0a6b8bc run, start only after the 60 mismatch samples, at the 21st minute, and
-take until the 50th, so the benches end at the 55th minute. The planted faults then take 16
-minutes more, most of it the direct-path fault, which runs the model bench at tt twice (on a
-clean copy and on the patched one).
+Between 458ca99 and 317a009 the whole-modulator runs got cheaper without a change to any
+circuit. mod_dc_fast runs with trtol=3 at the configuration's reltol of 1e-4, the DC runs
+settle for 16 cycles and the agreement records for 32 (32 and 64 before), the model bench's
+short runs decode 20 cycles (32 before), the offset bench loads the comparator with gate-only
+devices in place of two flip-flops, the threshold bench has shorter ramps, and the DWA fault runs `clocking_tb` at tt alone (design failure notes, comparator
+notes). Part of the difference is the machine and not the changes. The agreement bench of
+bc341cf, with 64 settling cycles, took 85 CPU-minutes on the day of the 317a009 run (`signoff
+sim signoff/zebdualrate.toml agree --corner tt` beside up to four other simulations) against 142 in
+the 458ca99 run, so the same work cost about 1.7 times less CPU time that day.
 
-CPU-minutes by bench and corner in the 8-core run, from `scripts/cpu_profile.py`, which sampled
-the run's processes once a second, so each is counted up to its last sample. It counted the
-ngspice, vvp and Icarus processes. KLayout, Magic, Netgen, Yosys and OpenROAD are on its list
-too, and none of them showed in its samples. A bench's planted-fault runs are counted apart. It
-never saw more than 8 simulators at once.
+CPU-minutes by bench and corner in the 8-core run of 317a009, from `scripts/cpu_profile.py`,
+which sampled the run's processes once a second, so each is counted up to its last sample. It
+counted the ngspice, vvp and Icarus processes, 157.5 of the 163.1 CPU-minutes that `.ci/run`
+reported. KLayout, Magic, Netgen, Yosys and OpenROAD are on its list too, and none of them
+showed in its samples (the logic flow took 75 CPU seconds when run alone). A planted fault's
+runs are counted apart. It never saw more than 8 simulators at once.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Without corner | Minutes into the run |
 |---|---|---|---|---|---|---|
-| agree | 141.8 |  |  |  |  | 2 to 40 |
-| mod_dc_fast | 27.5 | 27.1 | 29.1 | 27.7 |  | 21 to 50 |
-| model | 9.9 | 9.9 | 10.9 | 10.4 |  | 2 to 13 |
-| cmp_offset | 34.2 |  |  |  |  | 11 to 22 |
-| direct_path_unit_width fault: model | 21.3 |  |  |  |  | 56 to 72 |
-| mod_dc_slow | 14.7 |  |  |  |  | 41 to 55 |
-| cmp_thresholds | 3.5 | 3.1 | 3.3 | 3.2 |  | 50 to 55 |
-| fault dwa_rotation_swap (nested run) |  |  |  |  | 7.9 | 56 to 63 |
-| clocking_tb | 1.6 | 1.9 | 2.1 | 2.1 |  | 49 to 52 |
-| outside signoff (pytest, layout) |  |  |  |  | 1.3 | 0 to 2 |
-| ota_stb | 0.1 |  |  |  |  | 11 to 11 |
-| ota_ac |  |  |  |  |  | 10 to 11 |
-| fault overload_count_early (nested run) |  |  |  |  | 0.1 | 56 to 56 |
-| core configuration: ota_ac |  |  |  |  |  | 72 to 72 |
-| logic_tb | 0.1 |  |  |  |  | 48 to 48 |
-| dac_match | 0.1 |  |  |  |  | 21 to 21 |
-| all | | | | | 395.4 | |
+| agree | 64.2 |  |  |  |  | 1 to 20 |
+| mod_dc_fast | 11.4 | 10.6 | 11.7 | 11.3 |  | 5 to 18 |
+| model | 3.6 | 3.7 | 3.7 | 3.6 |  | 1 to 6 |
+| model fault, clean and patched copies | 9.0 |  |  |  |  | 24 to 30 |
+| mod_dc_slow | 8.0 |  |  |  |  | 16 to 25 |
+| cmp_offset | 5.2 |  |  |  |  | 3 to 6 |
+| cmp_thresholds | 1.2 | 1.1 | 1.1 | 1.1 |  | 18 to 21 |
+| clocking_tb | 0.9 | 1.0 | 1.0 | 1.0 |  | 17 to 20 |
+| clocking_tb fault, clean and patched copies | 2.3 |  |  |  |  | 24 to 27 |
+| outside signoff (pytest, layout) |  |  |  |  | 0.5 | 0 to 1 |
+| fault overload_count_early |  |  |  |  | 0.1 | 24 to 25 |
+| ota_stb | 0.0 | 0.0 | 0.0 | 0.0 |  | 3 to 4 |
+| logic_tb | 0.1 |  |  |  |  | 17 to 18 |
+| ota_ac | 0.0 | 0.0 | 0.0 | 0.0 |  | 3 to 4 |
+| core configuration: ota_ac |  |  |  |  | 0.0 | 29 to 30 |
+| dac_match | 0.0 |  |  |  |  | 5 to 6 |
+| bias_start | 0.0 |  | 0.0 |  |  | 3 to 4 |
+| network_ac | 0.0 |  | 0.0 |  |  | 18 to 19 |
+| all | | | | | 157.5 | |
 
-The agreement records take a third of the CPU time. Each is a 512-cycle tone record of the
-whole modulator with the extracted core, and each cycle of the whole modulator takes about 800
-Newton iterations (design failure notes). The CI time is still open (Open items).
+The agreement records take 40% of the CPU time and set the critical path: each is a 544-cycle
+tone record of the whole modulator with the extracted core, and they ran at once from the
+first minute to the 20th. The four 16 MS/s DC runs ran from the 5th minute to the 18th and the
+8 MS/s run from the 16th to the 25th. The planted faults then took 6 minutes, most of it the
+direct-path fault, which runs the model bench at tt on a clean copy and on the patched one.
 
 ### The loop model and the output logic
 
@@ -229,7 +233,7 @@ OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and Python 3 wi
 run whose last line reads SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh
 machine:
 
-    make run     # the whole modulator at typical, 16 MS/s, half-scale DC input (about 20 minutes)
+    make run     # the whole modulator at typical, 16 MS/s, half-scale DC input (about 10 minutes)
     make test    # pytest, then `signoff run` on every configuration in signoff/, then the open items
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (benches: ota_ac, ota_stb, bias_start,
@@ -248,8 +252,9 @@ model sweeps on them (`doc/sweeps.md`). CI runs `.ci/run`, which calls `make tes
 
 The benches take their clock from `benches/clock.inc`, a PWL source with every corner of its
 edges a vertex (written by `scripts/clock_pwl.py`), because ngspice drops some edge
-breakpoints of a PULSE source, and every configuration sets trtol=1. Both work round faults
-of ngspice that stopped the whole-modulator runs (`doc/failures.md`).
+breakpoints of a PULSE source, and every configuration sets trtol=1, which mod_dc_fast raises to 3
+at its reltol of 1e-4. Both work round faults of ngspice that stopped the whole-modulator runs
+(`doc/failures.md`).
 
 ## Layout of the repository
 

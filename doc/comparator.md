@@ -114,6 +114,14 @@ stopped with "timestep too small" at 1.021 µs (node `vref`), 1.2 ns after the s
 rising edge. With trtol=1 in the configurations (below), the `.ci/run` of commit 40bb276 ran
 all 30 samples to the end, and signoff gave an offset sigma of 3.19 mV.
 
+The `.ci/run` of commit 317a009 gave 4.45 mV (range -8.58 to +8.02 mV) with the lighter loads
+above. The loads do not move the offset: with the old clock inverter kept in the deck, the
+old and the new bench gave the same offsets for samples 1 to 3 (-1.78 to +4.02 mV). The kit
+draws each device's mismatch in netlist order, so dropping that inverter, two devices ahead
+of the comparator, gave every sample new draws, and 3.19 and 4.45 mV are two estimates from 30
+draws each. Such an estimate has a standard error of about 13%, so the two sets together put
+the comparator's sigma near 3.9 mV, against the limit of 10 mV.
+
 ## Timestep too small
 
 Both benches first ran with a 2 to 5 ns step limit, and then they stopped with "timestep too

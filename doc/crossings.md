@@ -58,7 +58,10 @@ marked (b) are from `signoff sim benches/crossings.toml cmp_offset cmp_threshold
 ss_cold,ss_bcs_cold --samples 0` on commit 4d63145, with trtol=1 and the re-centred adder:
 the bench finishes at ss_cold, and the thresholds read 1.33 mV (ss_cold) and 5.49 mV
 (ss_bcs_cold) against 6, as before. The other figures of the table were not rerun after the
-adder and the coefficients were re-centred (review row N5).
+adder and the coefficients were re-centred (review row N5). Nor was the table rerun after the
+retiming latches were reworked and the comparator benches got their present loads and ramps.
+The clocking testbench of the table made 216 checks a corner, and today's makes 864, with the
+decisions at 1.1 and 2.35 ns and a hold read.
 
 ## Supply ramps
 
