@@ -79,18 +79,18 @@ the end.
 | Run | Cores | Wall time, minutes | CPU-minutes | Verdict |
 |---|---|---|---|---|
 | 317a009, the run above | 8, nothing else running | 29.8 | 163 | SIGNOFF PASS on both configurations |
-TWOCORE_ROW
+| 317a009, the same commit | 2 (`taskset -c 0,1`, under which `nproc` gives 2), nothing else running | 84.2 | 159 | SIGNOFF PASS on both configurations, every figure equal to the 8-core run's |
 | 458ca99, before the changes below | 8, nothing else running but a 26-second run of the core configuration in its first minute | 72.4 | 402 | SIGNOFF PASS on both configurations |
 
 Between 458ca99 and 317a009 the whole-modulator runs got cheaper without a change to any
 circuit. mod_dc_fast runs with trtol=3 at the configuration's reltol of 1e-4, the DC runs
 settle for 16 cycles and the agreement records for 32 (32 and 64 before), the model bench's
 short runs decode 20 cycles (32 before), the offset bench loads the comparator with gate-only
-devices in place of two flip-flops, the threshold bench has shorter ramps, and the DWA fault runs `clocking_tb` at tt alone (design failure notes, comparator
-notes). Part of the difference is the machine and not the changes. The agreement bench of
+devices in place of two flip-flops, the threshold bench has shorter ramps, and the DWA fault
+runs `clocking_tb` at tt alone (design failure notes, comparator notes). Part of the difference is the machine and not the changes. The agreement bench of
 bc341cf, with 64 settling cycles, took 85 CPU-minutes on the day of the 317a009 run (`signoff
 sim signoff/zebdualrate.toml agree --corner tt` beside up to four other simulations) against 142 in
-the 458ca99 run, so the same work cost about 1.7 times less CPU time that day.
+the 458ca99 run, so the same work took about 1.7 times the CPU time in the 458ca99 run.
 
 CPU-minutes by bench and corner in the 8-core run of 317a009, from `scripts/cpu_profile.py`,
 which sampled the run's processes once a second, so each is counted up to its last sample. It
@@ -126,6 +126,11 @@ tone record of the whole modulator with the extracted core, and they ran at once
 first minute to the 20th. The four 16 MS/s DC runs ran from the 5th minute to the 18th and the
 8 MS/s run from the 16th to the 25th. The planted faults then took 6 minutes, most of it the
 direct-path fault, which runs the model bench at tt on a clean copy and on the patched one.
+
+On 2 cores make keeps no spare core, so the agreement bench runs its four records one after
+the other on its own core, from the 9th minute to the 72nd, while the other core takes the
+rest of the benches. The planted faults then ran from the 74th minute to the 84th, within the
+100 minutes that CI's limit of 120 leaves.
 
 ### The loop model and the output logic
 
@@ -274,8 +279,8 @@ at its reltol of 1e-4. Both work round faults of ngspice that stopped the whole-
 ## Open items
 
 `signoff/pending` lists every row and part that is not met or not built yet, with its reason,
-and `make test` prints it at the end. It holds one item, the CI time. CI took 72 minutes on 8
-cores, well over twice the 30 minutes that the specification aims at, and takes far more than
-100 minutes on 2 cores. The four agreement records, about 33 CPU-minutes each with the machine full, set the
-critical path, and each cycle of the whole modulator still costs about 800 Newton iterations.
-Its row gives the three attempts made.
+and `make test` prints it at the end. It holds the drawn comparator and the drawn DAC, whose
+locked rows have no configuration yet, so every bench simulates those two blocks as schematic.
+CI now ends within the specification's 30 minutes on 8 cores (29.8 minutes, with little to
+spare) and in 84 minutes on 2 cores. The four agreement records set the critical path on 8
+cores, and every block that is drawn from here on adds devices to the whole-modulator runs.
