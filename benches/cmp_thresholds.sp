@@ -98,8 +98,9 @@ foreach out c0 c1 c2
 end
 
 * Fine ramp for each comparator, 16 cycles over 40 mV of y about the coarse
-* crossing, which lies within half a coarse step of it. The threshold is the mean of q at the last edge before the
-* output falls and at the edge where it falls.
+* crossing, which lies within half a coarse step of it. The threshold is the
+* mean of q at the last edge before the output falls and at the edge where it
+* falls.
 setplot const
 let cycles = 16
 alterparam cycles = 16

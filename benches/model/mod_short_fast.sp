@@ -5,7 +5,7 @@ model mod_short_fast: zebdualrate at 16 MS/s, half-scale DC input, 8 settling an
 
 .include ../trim.inc
 
-* reltol 1e-3: 28 cycles at every corner, the first 28 of the 42-cycle runs that ended in every run (design failure notes)
+* reltol 1e-3: these 28 cycles are the start of the 42-cycle runs that ended at every corner (design failure notes)
 .options reltol=1e-3
 
 .include ../mod_dc.inc
