@@ -23,8 +23,8 @@ ngspice subcircuit on the kit's sg13_lv MOS, rppd resistors and cap_cmim capacit
 The figures below come from one run, `.ci/run` on a clean clone of commit 317a009 with an
 empty HOME on the 8-core machine (CI time and CPU, below), which ran `signoff run` on both
 configurations and ended SIGNOFF PASS for `signoff/zebdualrate.toml` and for
-`signoff/zebdualrate_core.toml`. Later commits change only the documents and the list of open
-items. The core (OTA, RC network, rate and trim switches) is its extracted layout with capacitance only, and every other block is schematic
+`signoff/zebdualrate_core.toml`. Later commits change only documents, comments and the list
+of open items, and a second 8-core run of 8d5b46d gave the same figures. The core (OTA, RC network, rate and trim switches) is its extracted layout with capacitance only, and every other block is schematic
 with junction areas and estimated wire loads. Limits are the specification's, except the rows
 marked (p), which are the project's own, and the OTA output range, whose 0.2 to 0.8 V is our
 design target from the level plan, not a requirement. `doc/datasheet.md` has every row.
@@ -80,6 +80,7 @@ the end.
 |---|---|---|---|---|
 | 317a009, the run above | 8, nothing else running | 29.8 | 163 | SIGNOFF PASS on both configurations |
 | 317a009, the same commit | 2 (`taskset -c 0,1`, under which `nproc` gives 2), nothing else running | 84.2 | 159 | SIGNOFF PASS on both configurations, every figure equal to the 8-core run's |
+| 8d5b46d, comments changed since 317a009 | 8, nothing else running | 31.3 | 175 | SIGNOFF PASS on both configurations |
 | 458ca99, before the changes below | 8, nothing else running but a 26-second run of the core configuration in its first minute | 72.4 | 402 | SIGNOFF PASS on both configurations |
 
 Between 458ca99 and 317a009 the whole-modulator runs got cheaper without a change to any
@@ -281,6 +282,8 @@ at its reltol of 1e-4. Both work round faults of ngspice that stopped the whole-
 `signoff/pending` lists every row and part that is not met or not built yet, with its reason,
 and `make test` prints it at the end. It holds the drawn comparator and the drawn DAC, whose
 locked rows have no configuration yet, so every bench simulates those two blocks as schematic.
-CI now ends within the specification's 30 minutes on 8 cores (29.8 minutes, with little to
-spare) and in 84 minutes on 2 cores. The four agreement records set the critical path on 8
-cores, and every block that is drawn from here on adds devices to the whole-modulator runs.
+It also keeps the CI time's 30-minute aim open. Two 8-core runs of the same circuits took 29.8
+and 31.3 minutes, so the aim is met in one run of two and the run-to-run spread is larger than
+the margin. On 2 cores CI took 84 minutes, within the 100 that CI's limit leaves. The four
+agreement records set the critical path on 8 cores, and every block that is drawn from here on
+adds devices to the whole-modulator runs.
