@@ -239,7 +239,7 @@ OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and Python 3 wi
 run whose last line reads SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh
 machine:
 
-    make run     # the whole modulator at typical, 16 MS/s, half-scale DC input (about 10 minutes)
+    make run     # the whole modulator at typical, 16 MS/s, half-scale DC input (11 CPU-minutes in the CI run of 317a009)
     make test    # pytest, then `signoff run` on every configuration in signoff/, then the open items
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (benches: ota_ac, ota_stb, bias_start,

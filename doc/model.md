@@ -259,9 +259,10 @@ of the transistors at tt in the fast rate, with the noise off on both sides and 
 draw in the model, because the transistor records have neither. It runs the model bench's
 block runs for the tt parameter file beside four 512-cycle transistor records (32 settling
 cycles, the tone at bin 3 with phases of 0, 45, 90 and 135 degrees, one ngspice thread each,
-trapezoidal steps at reltol 1e-3 as in the DC benches), then 64 model records with the phase
+Gear steps at reltol 1e-3 as in the 8 MS/s DC bench), then 64 model records with the phase
 stepped by 5.6 degrees. Phases 180 degrees apart would give mirror images of one record with
-equal error powers, so the four phases lie within half a turn. It prints each transistor record's error power, the two power means and their
+equal error powers, so the four phases lie within half a turn. It prints each transistor
+record's error power, the two power means and their
 difference (`error_power_delta_db`).
 
 A 512-cycle record has only 15 bins in the band, so its error power scatters widely. The 64
