@@ -13,13 +13,15 @@ XU2A VREF VSS U2 UB2 AP AN VSS dacleg
 * switches only steer their far ends, which sit at the 0.25 V summing nodes, so
 * every switch keeps at least 0.8 V of gate drive. U high puts VSS on the P node.
 .subckt dacleg VREF VSS U UB P N SUB
-* 3 x 269.7k = n2 R, the input resistor's value, same unit as the network
-XRREF VREF XREF SUB rppd w=1u l=1049.41u b=0
-XRSS VSS XSS SUB rppd w=1u l=1049.41u b=0
+* 3 x 269.7k = n2 R, the input unit of the network, bent into eight stripes as drawn
+* (l is one stripe; the kit simulates 1049.41 um of body)
+XRREF VREF XREF SUB rppd w=1u l=129.35u b=7 ps=1u
+XRSS VSS XSS SUB rppd w=1u l=129.35u b=7 ps=1u
 
-* 4u/0.13u: about 0.15% of a unit at ss, -40 C, 1.08 V
-XM1 XREF UB P SUB sg13_lv_nmos w=4u l=0.13u ng=2
-XM2 XREF U N SUB sg13_lv_nmos w=4u l=0.13u ng=2
-XM3 XSS U P SUB sg13_lv_nmos w=4u l=0.13u ng=2
-XM4 XSS UB N SUB sg13_lv_nmos w=4u l=0.13u ng=2
+* 4u/0.13u: about 0.15% of a unit at ss, -40 C, 1.08 V. One finger, because the
+* extraction keeps every finger as a device of the whole-modulator runs.
+XM1 XREF UB P SUB sg13_lv_nmos w=4u l=0.13u ng=1
+XM2 XREF U N SUB sg13_lv_nmos w=4u l=0.13u ng=1
+XM3 XSS U P SUB sg13_lv_nmos w=4u l=0.13u ng=1
+XM4 XSS UB N SUB sg13_lv_nmos w=4u l=0.13u ng=1
 .ends dacleg

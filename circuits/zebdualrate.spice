@@ -26,10 +26,4 @@ XCREF VREF VSS cap_cmim w=36.4u l=36.4u
 * clock input wire, which also keeps the driver's node from being a sub-picosecond pole
 XCWCLK CLK VSS cparasitic c=30f
 
-XCWU0 U0 VSS cparasitic c=25f
-XCWU1 U1 VSS cparasitic c=25f
-XCWU2 U2 VSS cparasitic c=25f
-XCWV0 UB0 VSS cparasitic c=25f
-XCWV1 UB1 VSS cparasitic c=25f
-XCWV2 UB2 VSS cparasitic c=25f
 .ends zebdualrate
