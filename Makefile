@@ -31,8 +31,11 @@ $(BENCHES): layout cores
 
 # tone runs on transistors, outside CI: make mod_tone CORNER=ss_hot RATE=fast
 RATE ?= fast
+# PHASES takes a list (0,45,90,135), one run a phase; VIEW=--schematic runs the drawn blocks' schematics
+PHASES ?= 0
+VIEW ?=
 mod_tone: layout
-	signoff sim benches/tone.toml mod_tone_$(RATE) --corner $(CORNER)
+	signoff sim -j 4 benches/tone.toml mod_tone_$(RATE) --corner $(CORNER) --at phase=$(PHASES) $(VIEW)
 
 # RATE and the clock changed together while running, outside CI: the cycles to discard
 rate_change: layout
@@ -77,9 +80,11 @@ flow:
 pytest: setup
 	$(PYTHON) -m pytest -q
 
-# build/ is not committed, so the core is drawn before every sign-off run
+# build/ is not committed, so the drawn blocks are drawn before every sign-off run
 layout:
 	klayout -b -r layout/core.py
+	klayout -b -r layout/comparator.py
+	klayout -b -r layout/dac.py
 
 # one lock file a spare core, shared by every bench of the run
 cores:

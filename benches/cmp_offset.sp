@@ -1,4 +1,4 @@
-comparator offset, decision time and current on the ladder
+comparator offset, decision time and current on the middle reference tap
 
 * The input is set by parameters, so each step of the control block reuses
 * this netlist after alterparam. The control block repeats the timing. The
@@ -10,8 +10,6 @@ comparator offset, decision time and current on the ladder
 * supplies, the comparator on its own source for its current
 VDD vdd 0 {vdd}
 VDDC vddc 0 {vdd}
-VREF vrefs 0 {vref}
-RREF vrefs vref 10
 
 * clock source and driver cell
 .param clock_period={tclk} clock_start={tdel-0.1n}
@@ -34,10 +32,16 @@ RQN sn qn 15k
 CQP qp 0 100f
 CQN qn 0 100f
 
-* Threshold-zero comparator on the ladder. The other two comparators are left
-* out to halve the run time. Their kickback on the input is common mode, and
-* the same nominal offset was found with them in place.
-XLAD vref 0 th tm tl ladder
+* The ladder's middle tap as its equivalent at typical: 0.3 V behind 25k || 37.5k, with the
+* tap's 54 fF MIM and 10 fF of wire. The bench then holds the comparator alone, so that the
+* drawn cell's configuration simulates no block that is not drawn.
+VTM tms 0 {0.6*vref}
+RTM tms tm 15k
+CTM tm 0 64f
+
+* Threshold-zero comparator. The other two comparators are left out to halve the
+* run time. Their kickback on the input is common mode, and the same nominal
+* offset was found with them in place.
 XCMP vddc 0 clk qp qn tm tm outp outn comparator
 
 * The clocking block's load on C1 and C1B as gate-only devices. C1 meets a NOR input,

@@ -167,6 +167,15 @@ def worst_corner(sndr_by_corner):
     return min(sorted(sndr_by_corner), key=lambda corner: sndr_by_corner[corner])
 
 
+def power_mean(results):
+    """SNDR of the power means of tone and in-band error over several records' results."""
+    if not results:
+        raise SpectrumError("no records to average")
+    signal = sum(10 ** (result["tone_dbfs"] / 10) for result in results) / len(results)
+    error = sum(10 ** (result["inband_error_db"] / 10) for result in results) / len(results)
+    return 10 * math.log10(signal / error)
+
+
 def write_spectrum(path, result):
     lines = [
         f"# sndr_db = {result['sndr_db']:.2f}",
@@ -187,7 +196,11 @@ def main(argv=None):
     parser.add_argument("--rate", choices=sorted(SAMPLE_RATE_HZ), required=True, help="rate the record was taken at")
     parser.add_argument("--band-rate", choices=sorted(SAMPLE_RATE_HZ), help="evaluate in this rate's band instead")
     parser.add_argument("--spectrum", help="write the spectrum as CSV; a relative path is taken from the record's folder")
+    parser.add_argument("--mean", nargs="+", metavar="RECORD", help="records of one bench at several tone phases: "
+                        "each one's SNDR and the SNDR of their power means")
     args = parser.parse_args(argv)
+    if args.mean:
+        return print_mean(args.mean, args.rate, args.band_rate)
 
     path = Path(args.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "dout.txt")
     try:
@@ -205,6 +218,23 @@ def main(argv=None):
 
     if args.spectrum:
         write_spectrum(path.parent / args.spectrum, result)
+    return 0
+
+
+def print_mean(paths, rate, band_rate):
+    results = []
+    for name in paths:
+        path = Path(name)
+        try:
+            if not path.is_file():
+                raise RecordError(f"no record at {path}")
+            results.append(analyse_record(path.read_text(errors="replace"), rate, band_rate))
+        except (RecordError, SpectrumError) as error:
+            print(f"sndr: {path}: {error}", file=sys.stderr)
+            return 1
+        print(f"{path}: sndr_db = {results[-1]['sndr_db']:.2f}")
+    print(f"records = {len(results)}")
+    print(f"sndr_power_mean_db = {power_mean(results):.2f}")
     return 0
 
 

@@ -282,3 +282,25 @@ def _figures(out):
         name, value = line.split(" = ")
         figures[name] = float(value)
     return figures
+
+
+# power mean over records
+
+def test_power_mean_weights_the_noisier_record_by_its_power():
+    records = [{"tone_dbfs": -6.0, "inband_error_db": -66.0}, {"tone_dbfs": -6.0, "inband_error_db": -56.0}]
+    assert sndr.power_mean(records) == pytest.approx(-6.0 - 10 * math.log10((10 ** -6.6 + 10 ** -5.6) / 2), abs=1e-9)
+    assert sndr.power_mean(records[:1]) == pytest.approx(60.0)
+
+
+def test_mean_of_one_record_twice_is_its_own_sndr(capsys):
+    assert sndr.main(["--rate", "fast", "--record", str(TONE_CASE)]) == 0
+    own = _figures(capsys.readouterr().out)
+    assert sndr.main(["--rate", "fast", "--mean", str(TONE_CASE), str(TONE_CASE)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2] == "records = 2"
+    assert float(lines[-1].split("=")[1]) == pytest.approx(own["sndr_db"], abs=0.01)
+
+
+def test_mean_with_a_missing_record_fails(tmp_path, capsys):
+    assert sndr.main(["--rate", "fast", "--mean", str(TONE_CASE), str(tmp_path / "dout.txt")]) == 1
+    assert "no record" in capsys.readouterr().err
