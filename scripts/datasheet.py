@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Tables of the datasheet from one `signoff run` of signoff/zebdualrate.toml.
 
-Reads spec/values.csv and the benches' run logs in the run's folder and replaces the text
-between the generated-table markers in doc/datasheet.md.
+Reads spec/values.csv and the benches' run logs in the run's folder, and the reports of the
+drawn blocks' own configurations beside it, and replaces the text between the
+generated-table markers in doc/datasheet.md.
 """
 
 import argparse
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -24,14 +26,14 @@ SOURCES = {
     "ota_stb": "extracted core",
     "network_ac": "schematic network",
     "bias_start": "schematic",
-    "cmp_offset": "schematic, mismatch",
-    "cmp_thresholds": "schematic",
-    "dac_match": "schematic, mismatch",
-    "clocking_tb": "schematic",
-    "mod_dc_fast": "extracted core, other blocks schematic",
-    "mod_dc_slow": "extracted core, other blocks schematic",
-    "model": "model, parameters from the extracted core and schematic blocks",
-    "agree": "model and transistors (extracted core)",
+    "cmp_offset": "extracted comparator, mismatch",
+    "cmp_thresholds": "extracted comparators, schematic adder and ladder",
+    "dac_match": "extracted DAC, mismatch",
+    "clocking_tb": "schematic, extracted DAC and comparator loads",
+    "mod_dc_fast": "extracted core, comparators and DAC, other blocks schematic",
+    "mod_dc_slow": "extracted core, comparators and DAC, other blocks schematic",
+    "model": "model, parameters from the extracted and schematic blocks",
+    "agree": "model and transistors (extracted core, comparators and DAC)",
     "logic_tb": "RTL in Icarus",
     "logic_flow": "routed logic, OpenROAD",
 }
@@ -46,6 +48,11 @@ EXTRA = [
     ("model", "sndr_fast_mean_db", "Model SNDR, power mean of the ten draws, 16 MS/s", "dB", 2),
     ("model", "sndr_slow_mean_db", "Model SNDR, power mean of the ten draws, 8 MS/s", "dB", 2),
 ]
+
+
+# the drawn blocks and their own configurations
+BLOCKS = {"core": "zebdualrate_core", "comparator": "zebdualrate_comparator", "dac": "zebdualrate_dac"}
+DEVICE = re.compile(r"^X\S+\s.*?\s(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\s", re.MULTILINE)
 
 
 class DatasheetError(Exception):
@@ -143,13 +150,58 @@ def tables(run):
     return "\n".join(lines)
 
 
+def block_tables(runs, schematic_runs):
+    """Each drawn block's layout figures, and its own rows extracted and, from --schematic runs, as schematic."""
+    layout = ["| Block | Area, µm² | Devices, extracted | Devices, matched by LVS | Wiring, fF |", "|---|---|---|---|---|"]
+    rows = ["| Row | Extracted | Schematic | Unit | Limit |", "|---|---|---|---|---|"]
+    schematic = {}
+    for folder in schematic_runs:
+        schematic.update(flat_values(Path(folder), "schematic"))
+    for cell, config in BLOCKS.items():
+        run = runs / config
+        path = run / "report.json"
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing")
+        report = json.loads(path.read_text())
+        if report.get("verdict") != "PASS":
+            raise DatasheetError(f"{config} did not end SIGNOFF PASS ({report.get('verdict')})")
+        figures = report["figures"]
+        matched = re.match(r"(\d+) devices", next(item["text"] for item in report["checks"]["lvs"]["items"]
+                                                   if item["name"] == cell))
+        netlist = run / "netlists" / f"{cell}.spice"
+        if not matched or not netlist.is_file():
+            raise DatasheetError(f"{config}: no LVS count or no extracted netlist")
+        devices = len(DEVICE.findall(netlist.read_text()))
+        layout.append(f"| {cell} | {figures[cell + '.area_um2']:.0f} | {devices} | {matched[1]} | "
+                      f"{figures[cell + '.wiring_fF']:.0f} |")
+        limits = tomllib.loads((ROOT / "signoff" / f"{config}.limits.toml").read_text())
+        for (name, where), value in flat_values(run, "layout").items():
+            row = next(row for row in limits["spec"] if row["name"] == name)
+            twin = schematic.get((name, where), "")
+            rows.append(f"| {row.get('about', name)}, {where} | {number(value)} | {twin and number(twin)} | "
+                        f"{row.get('unit', '')} | {limit_text(row)} |")
+    return "\n".join(layout + [""] + rows)
+
+
+def flat_values(run, netlist):
+    """{(row, where): value} of a run's spec/values.csv, for rows simulated on the given netlist."""
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        return {(record["row"], record["where"]): record["value"] for record in csv.DictReader(handle)
+                if record["netlist"] == netlist}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="folder of the signoff run, e.g. build/signoff/zebdualrate")
+    parser.add_argument("--schematic", nargs="*", default=[], metavar="RUN",
+                        help="folders of `signoff sim --schematic` runs of the drawn blocks' own configurations")
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
     args = parser.parse_args(argv)
     try:
-        text = tables(Path(args.run))
+        text = tables(Path(args.run)) + "\n\n" + block_tables(Path(args.run).parent, args.schematic)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

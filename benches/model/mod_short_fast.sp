@@ -5,7 +5,8 @@ model mod_short_fast: zebdualrate at 16 MS/s, half-scale DC input, 8 settling an
 
 .include ../trim.inc
 
-* reltol 1e-3: these 28 cycles are the start of the 42-cycle runs that ended at every corner (design failure notes)
-.options reltol=1e-3
+* The configuration's reltol of 1e-4 with trtol=3, as in mod_dc_fast. At 1e-3 the 16 MS/s
+* run stopped at ss_cold in a decision of the extracted comparators (design failure notes).
+.options trtol=3
 
 .include ../mod_dc.inc

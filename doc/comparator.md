@@ -76,8 +76,11 @@ edge, so a threshold is read to within about 0.6 mV. It prints
 `threshold_low_mv`, `threshold_mid_mv`, `threshold_high_mv` and `threshold_error_max_mv`, the
 larger error of the outer two against ±60 mV.
 
-`cmp_offset` drives the threshold-0 comparator, with both references on the ladder's TM tap,
-from a 0.30 V common mode through 15 kΩ and 100 fF per side. Each output carries the load that
+`cmp_offset` drives the threshold-0 comparator from a 0.30 V common mode through 15 kΩ and
+100 fF per side. Both references sit on the ladder's middle tap, which the bench gives as its
+equivalent at typical (0.30 V behind 15 kΩ, with the tap's 54 fF MIM and 10 fF of wire), so
+that the bench holds the comparator alone. The drawn comparator's own configuration can then
+judge it with no block that is not drawn, which signoff requires of a drawn block's row. Each output carries the load that
 the clocking block puts on C1 or C1B, as gate-only devices (2u/5u and 1u/2u of NMOS and PMOS),
 and the clock comes from a 50 Ω source with 200 ps edges through a sg13g2_buf_4. One run is one mismatch sample. It prints `offset_mv`, the decision
 time `decision_ns` and the comparator's current `idd_ua`.

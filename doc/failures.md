@@ -165,6 +165,17 @@ extracted core, one ngspice thread each with the machine full.
   before (16 and 32 settling cycles instead of 32 and 64, 20 decoded cycles in the short runs
   instead of 32), and their trajectories are the first part of ones that ended.
 
+**Seen again with the drawn comparator and DAC.** With the extracted comparators and DAC in
+the loop (commit 5b2adef), the model bench's 16 MS/s short run at ss_cold stopped at 1e-3 at
+751.746 ns, 1.75 ns after the clock edge at 750 ns, inside the comparators' decision
+("Timestep too small ... trouble with node vref"). The drawn comparator decides in about
+2.1 ns against 1.4 ns for the schematic, so the run follows a new trajectory. The same deck,
+run again alone, stopped at the same instant. It ran to its end at the configuration's 1e-4
+with trtol=3 (108 CPU seconds) and at 1e-3 with a 0.5 ns step limit (87 CPU seconds). The
+short runs now take 1e-4 with trtol=3 like mod_dc_fast, the setting that has ended every run
+it was given, because the 0.5 ns limit did not cover the earlier stop of mod_dc_fast at
+ss_cold.
+
 **What did not help, and why.** Solver options that leave the steps alone (KLU or Sparse, gmin,
 itl4 up to 500, abstol) stopped at the same instant, because the failing step is unchanged.
 With the 2 ns limit, options that change the step sequence (reltol, trtol, trap, maxord, the

@@ -14,10 +14,11 @@ its VREF resistor on the N node, which subtracts from the side that the input ra
 ## DAC
 
 Each of the three main units has two resistor pairs, one into the summing nodes `g` and one
-into the inner nodes `a`. Every resistor is 269.7 kΩ (rppd, 1 µm by 1049.41 µm), so three units
-in parallel are n2 R, the same as the input resistors. The resistors stay on VREF and VSS all the
-time and NMOS switches (4 µm by 0.13 µm) steer their far ends, which sit at the 0.25 V summing
-nodes. The switches keep at least 0.8 V of gate drive at 1.08 V, and the load on VREF does
+into the inner nodes `a`. Every resistor is 269.7 kΩ, an rppd 1 µm wide bent into eight
+stripes of 129.35 µm like the input resistors, which the kit simulates as 1049.41 µm, so three
+units in parallel are n2 R, the same as the input resistors. The resistors stay on VREF and VSS
+all the time and NMOS switches (4 µm by 0.13 µm, one finger) steer their far ends, which sit at
+the 0.25 V summing nodes. The switches keep at least 0.8 V of gate drive at 1.08 V, and the load on VREF does
 not depend on the code.
 
 `dac_match` holds the summing nodes at VREF/2, turns one unit on at a time and prints the
