@@ -6,9 +6,8 @@ zebdualrate at 8 MS/s: half-scale DC input, 16 settling and 256 decoded cycles
 
 .include trim.inc
 
-* The run takes reltol 1e-3, half the time of the configuration's 1e-4, because it runs at tt
-* alone, where no run has stopped at 1e-3. At ss_cold the 16 MS/s DC run stopped in a
-* decision at 1e-3 and runs at 1e-4 (design failure notes).
-.options reltol=1e-3
+* The configuration's reltol of 1e-4 with trtol=3, as in mod_dc_fast. At 1e-3 the run stopped
+* at tt in a decision of the extracted comparators (design failure notes).
+.options trtol=3
 
 .include mod_dc.inc

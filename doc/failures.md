@@ -171,10 +171,12 @@ the loop (commit 5b2adef), the model bench's 16 MS/s short run at ss_cold stoppe
 ("Timestep too small ... trouble with node vref"). The drawn comparator decides in about
 2.1 ns against 1.4 ns for the schematic, so the run follows a new trajectory. The same deck,
 run again alone, stopped at the same instant. It ran to its end at the configuration's 1e-4
-with trtol=3 (108 CPU seconds) and at 1e-3 with a 0.5 ns step limit (87 CPU seconds). The
-short runs now take 1e-4 with trtol=3 like mod_dc_fast, the setting that has ended every run
-it was given, because the 0.5 ns limit did not cover the earlier stop of mod_dc_fast at
-ss_cold.
+with trtol=3 (108 CPU seconds) and at 1e-3 with a 0.5 ns step limit (87 CPU seconds). In the
+same run (a `signoff run` of 5b2adef) the 8 MS/s DC run at tt stopped at 1e-3 at 28.5014 µs,
+1.4 ns after the clock edge of cycle 228, also in a decision. The short runs and mod_dc_slow
+now take 1e-4 with trtol=3 like mod_dc_fast, the setting that has ended every run it was
+given, because the 0.5 ns limit did not cover the earlier stop of mod_dc_fast at ss_cold. The
+agreement records keep 1e-3 and ended in that run, with the exposure described above.
 
 **What did not help, and why.** Solver options that leave the steps alone (KLU or Sparse, gmin,
 itl4 up to 500, abstol) stopped at the same instant, because the failing step is unchanged.
