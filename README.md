@@ -24,8 +24,9 @@ The figures below come from one run, `.ci/run` on a clean clone of commit 317a00
 empty HOME on the 8-core machine (CI time and CPU, below), which ran `signoff run` on both
 configurations and ended SIGNOFF PASS for `signoff/zebdualrate.toml` and for
 `signoff/zebdualrate_core.toml`. Later commits change only documents, comments and the list
-of open items, and a second 8-core run of 8d5b46d gave the same figures. The core (OTA, RC network, rate and trim switches) is its extracted layout with capacitance only, and every other block is schematic
-with junction areas and estimated wire loads. Limits are the specification's, except the rows
+of open items, and a second 8-core run of 8d5b46d gave the same figures. The core (OTA, RC network, rate and trim switches), the three comparators and the DAC are
+their extracted layouts with capacitance only, and the bias, clocking, adder and ladder are
+schematics with junction areas and estimated wire loads. Limits are the specification's, except the rows
 marked (p), which are the project's own, and the OTA output range, whose 0.2 to 0.8 V is our
 design target from the level plan, not a requirement. `doc/datasheet.md` has every row.
 
@@ -57,14 +58,48 @@ design target from the level plan, not a requirement. `doc/datasheet.md` has eve
 | Logic worst setup and hold slack, slow and fast corners, ns | 20.35, 0.157 |  |  |  | at least 0 |
 | Logic detailed-route violations | 0 |  |  |  | 0 |
 
-The core configuration (`signoff/zebdualrate_core.toml`) ended SIGNOFF PASS: DRC shows no
-error, LVS matches 106 devices and 16 ports, the planted layout fault is caught by LVS, and the
-unity-gain row holds on the extracted core alone. The core is 278.2 µm by 425.4 µm
-(118 352 µm²). Each resistor is one bent rppd PCell, the transistors have few wide fingers and
-each capacitor's base is one large MIM, so the extracted core holds 191 devices against the
-106 that LVS matches (600 before), with 826 wiring capacitors (`doc/layout.md`).
+### Drawn blocks
+
+Three blocks are drawn, each by a short KLayout script that places the kit's PCells
+(`layout/`, `doc/layout.md`): the core, the comparator (its three instances in the quantizer
+are one cell) and the feedback DAC. Each has a configuration of its own with DRC, LVS,
+capacitance-only extraction, its row on the block alone and a planted layout fault, and all
+three ended SIGNOFF PASS in the run above. The main configuration simulates all three
+extracted at every corner, so every figure of the table above that involves them, the model's
+block runs included, is on the extracted cells. The bias, clocking, adder and ladder are still
+schematics.
+
+| Block | Area, µm² | Devices, extracted | Devices, matched by LVS | Wiring, fF | Planted fault, caught by |
+|---|---|---|---|---|---|
+| core | 118 352 (278.2 x 425.4 µm) | 191 | 106 | 5176 | a MIM top-via row left out, LVS |
+| comparator | 1 157 (34.6 x 33.5 µm) | 45 | 29 | 82 | a latch gate strapped to its own drain, LVS |
+| dac | 36 936 (205.0 x 180.2 µm) | 38 | 36 | 2406 | one unit's leg repeated in the slot table, LVS |
+
+Each block's own row, on its extracted cell and on its schematic. The extracted figures are from
+the block configurations in the run above, the schematic ones from `signoff sim -j 3
+signoff/zebdualrate_comparator.toml cmp_offset --corner tt --samples 30 --schematic` and the
+same for the DAC's `dac_match`, on the circuits of 5b2adef. The kit draws each device's
+mismatch in netlist order, so the extracted and the schematic cell get different draws, and
+each sigma from 30 draws has a standard error of about 13%.
+
+| Figure | Extracted | Schematic | Limit |
+|---|---|---|---|
+| Comparator offset sigma, 30 samples at tt, mV | 2.67 | 3.35 | at most 10 |
+| Comparator offset without mismatch, mV | 1.62 | 0.02 | |
+| Comparator decision time at 1 mV, mean of 30 samples, ns | 2.07 | 1.44 | 5 (budget) |
+| Comparator current, mean of 30 samples, µA | 2.70 | 2.08 | |
+| DAC unit error sigma, 30 samples at tt, % | 0.0210 | 0.0222 | at most 0.5 |
+| OTA unity-gain frequency, 16 MS/s, tt / ss_hot / ss_cold / ff_cold, MHz | 81.7 / 63.7 / 62.0 / 106.2 | 99.6 / 77.4 / 74.4 / 130.2 | at least 60 |
+
+The drawn comparator decides later and draws more current than its schematic, because its
+latch nodes carry 11.7 fF of wiring. Its offset without mismatch comes from the wiring too,
+and is the same in all three instances, so it moves the three thresholds together (the
+middle threshold sits at +1.9 mV at tt in the run above). The core's schematic figures are
+from the layout notes.
 
 ![core layout](doc/img/core_layout.png)
+![comparator layout](doc/img/comparator_layout.png)
+![DAC layout](doc/img/dac_layout.png)
 
 ### CI time and CPU
 
@@ -247,10 +282,11 @@ cmp_offset, cmp_thresholds, dac_match, clocking_tb, network_ac, mod_dc_fast, mod
 agree). `model` runs the block simulations that give the loop model its parameters at the
 corner and then the model in both rates (`doc/model.md`, `doc/model_params.md`), and `agree`
 compares the model with four transistor records at tt.
-`make layout` draws the core (build/gds/core.gds, not committed). `make logic` runs the output
+`make layout` draws the core, the comparator and the DAC (build/gds/, not committed). `make logic` runs the output
 logic's testbench in Icarus and `make flow` takes the logic through the stock OpenROAD flow
 (`doc/logic.md`). Outside CI, `make mod_tone`
-runs the tone bench (CORNER, RATE=fast or slow), `make rate_change` switches RATE and the
+runs the tone bench (CORNER, RATE=fast or slow, PHASES=0,45,90,135 for one run a tone phase,
+VIEW=--schematic for the drawn blocks' schematics), `make rate_change` switches RATE and the
 clock from 16 to 8 MS/s while running, and `make crossings` runs the crossings of the ranges
 (`doc/crossings.md`). `make sweep_params` writes the model's parameter files at the corners, and
 `make delay_sweep`, `swing_runs`, `seed_spread`, `sndr_level` and `noise_estimate` run the
@@ -267,7 +303,7 @@ at its reltol of 1e-4. Both work round faults of ngspice that stopped the whole-
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block, and the top level |
-| layout/ | the KLayout script that draws the core |
+| layout/ | the KLayout scripts that draw the core, the comparator and the DAC |
 | logic/ | the output logic after DOUT in SystemVerilog, and its testbench in logic/tb/ |
 | flow/ | the script and settings that take the output logic through OpenROAD |
 | benches/ | ngspice testbenches, one per sign-off bench |

@@ -69,8 +69,13 @@ at the four corners, and the second the figures that no row judges. Both are gen
 `scripts/datasheet.py` from the CI run of commit 317a009 (`.ci/run` on a clean clone, which
 runs `signoff run signoff/zebdualrate.toml`). Each model row is the lowest of ten mismatch
 draws, and the second table gives their power mean.
-A pair of figures gives 16 MS/s first, then 8 MS/s. The source column says what was simulated. The extracted core carries its wiring
-capacitance, and every schematic block carries junction areas and estimated wire loads. The
+A pair of figures gives 16 MS/s first, then 8 MS/s. The source column says what was simulated. The extracted core, comparators and
+DAC carry their wiring capacitance, and every schematic block carries junction areas and
+estimated wire loads. The third and fourth tables come from the drawn blocks' own
+configurations in the same run: each block's layout figures, and its own row on the
+extracted cell beside the same row on the schematic (`scripts/datasheet.py --schematic`
+with the folders of `signoff sim ... --samples 30 --schematic` runs of the comparator's and
+the DAC's configurations on the circuits of 5b2adef). The
 model takes its parameters from the block simulations of the same corner. Its noise is an
 estimate from .noise, because ngspice has no periodic noise analysis and its devices are
 silent in transient.
@@ -151,14 +156,19 @@ SNDR against input level from the model (`make sndr_level`, sweep notes):
 | Part | Area | Source |
 |---|---|---|
 | Core (OTA, RC network, rate and trim switches) | 118 352 µm² (278.2 µm by 425.4 µm) | drawn, `layout/core.py` |
+| Comparator, one of three | 1 157 µm² (34.6 µm by 33.5 µm) | drawn, `layout/comparator.py` |
+| DAC | 36 936 µm² (205.0 µm by 180.2 µm) | drawn, `layout/dac.py` |
 | Output logic | 956 µm² of cells on a 99.9 µm square die | OpenROAD flow, `flow/run_flow.sh` |
 | Whole macro | about 0.18 mm² | estimate |
 
-The estimate of the whole macro adds to the core the undrawn blocks at the core's packing.
-The core's devices (rppd, MIM and MOS by their drawn width and length) cover about 33 450 µm²,
-so the core is 3.5 times its device area. The DAC, adder and ladder hold 14 100 µm² of rppd
-and MIM, which at the same packing makes about 50 000 µm². An allowance of 5 000 µm² for the
-comparators, bias and clocking and the 10 000 µm² die of the output logic bring the total to
-about 183 000 µm².
+The estimate of the whole macro adds to the drawn blocks the undrawn ones at the core's
+packing. The core's devices (rppd, MIM and MOS by their drawn width and length) cover about
+33 450 µm², so the core is 3.5 times its device area. The adder, the ladder and the
+2 pF reference decoupling hold about 2 850 µm² of rppd and MIM, which at the same packing
+makes about 10 000 µm². An allowance of 3 000 µm² for the bias and clocking and the
+10 000 µm² die of the output logic bring the total with the three comparators to about
+182 000 µm².
 
 ![core layout](img/core_layout.png)
+![comparator layout](img/comparator_layout.png)
+![DAC layout](img/dac_layout.png)
