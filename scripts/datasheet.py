@@ -24,7 +24,7 @@ END = "<!-- end tables -->"
 SOURCES = {
     "ota_ac": "extracted core",
     "ota_stb": "extracted core",
-    "network_ac": "schematic network",
+    "network_ac": "schematic network, extracted DAC",
     "bias_start": "schematic",
     "cmp_offset": "extracted comparator, mismatch",
     "cmp_thresholds": "extracted comparators, schematic adder and ladder",

@@ -20,11 +20,12 @@ ngspice subcircuit on the kit's sg13_lv MOS, rppd resistors and cap_cmim capacit
 
 ## Results
 
-The figures below come from one run, `.ci/run` on a clean clone of commit 317a009 with an
-empty HOME on the 8-core machine (CI time and CPU, below), which ran `signoff run` on both
-configurations and ended SIGNOFF PASS for `signoff/zebdualrate.toml` and for
-`signoff/zebdualrate_core.toml`. Later commits change only documents, comments and the list
-of open items, and a second 8-core run of 8d5b46d gave the same figures. The core (OTA, RC network, rate and trim switches), the three comparators and the DAC are
+The figures below come from one run, `.ci/run` on a clean clone of commit a15c0ec with an
+empty HOME on the 8-core machine (CI time and CPU, below), which ran `signoff run` on all
+four configurations and ended SIGNOFF PASS for each: `signoff/zebdualrate.toml`,
+`signoff/zebdualrate_comparator.toml`, `signoff/zebdualrate_core.toml` and
+`signoff/zebdualrate_dac.toml`. Later commits change only documents, a test of the
+datasheet script and the list of open items. The core (OTA, RC network, rate and trim switches), the three comparators and the DAC are
 their extracted layouts with capacitance only, and the bias, clocking, adder and ladder are
 schematics with junction areas and estimated wire loads. Limits are the specification's, except the rows
 marked (p), which are the project's own, and the OTA output range, whose 0.2 to 0.8 V is our
@@ -32,27 +33,27 @@ design target from the level plan, not a requirement. `doc/datasheet.md` has eve
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Model SNDR, lowest of ten draws, 16 / 8 MS/s, dB | 48.17 / 48.96 | 49.77 / 49.14 | 49.76 / 49.01 | 48.71 / 49.45 | at least 46 (stretch 50) |
-| Model SNDR, power mean of ten draws, 16 / 8 MS/s, dB | 50.99 / 50.88 | 51.50 / 51.24 | 51.45 / 51.45 | 51.54 / 51.35 |  |
-| Agreement, in-band error power, model against transistors, dB | 0.76 |  |  |  | at most 3 |
+| Model SNDR, lowest of ten draws, 16 / 8 MS/s, dB | 48.38 / 48.94 | 47.81 / 48.94 | 48.94 / 48.97 | 48.85 / 48.99 | at least 46 (stretch 50) |
+| Model SNDR, power mean of ten draws, 16 / 8 MS/s, dB | 50.71 / 50.94 | 50.77 / 51.01 | 51.29 / 51.35 | 51.16 / 51.28 |  |
+| Agreement, in-band error power, model against transistors, dB | 0.61 |  |  |  | at most 3 |
 | OTA unity-gain frequency, 16 MS/s, extracted, MHz | 81.7 | 63.7 | 62.0 | 106.2 | at least 60 |
 | OTA DC gain, 16 / 8 MS/s, extracted, dB | 61.4 / 62.0 | 57.5 / 58.2 | 63.3 / 63.2 | 62.7 / 63.3 | at least 50 |
 | Differential phase margin, 16 / 8 MS/s, extracted, deg | 68.6 / 55.0 | 72.6 / 58.7 | 73.8 / 58.0 | 63.5 / 50.3 | at least 45 |
 | CMFB phase margin, 16 / 8 MS/s, extracted, deg | 63.1 / 56.5 | 62.9 / 57.7 | 65.2 / 57.5 | 61.3 / 54.0 | at least 45 |
 | Bias current after supply ramp, µA | 20.8 | 23.4 | 12.3 | 20.6 | at least 5 |
-| DAC unit error sigma, 30 samples, % | 0.022 |  |  |  | at most 0.5 |
-| Comparator offset sigma, 30 samples, mV | 4.45 |  |  |  | at most 10 |
-| Outer quantizer threshold error, mV (p) | 1.53 | 1.56 | 1.61 | 1.51 | at most 6 |
-| a1' of the built network, 16 / 8 MS/s (p) | 0.350 / 0.350 | 0.348 / 0.348 | 0.370 / 0.370 | 0.348 / 0.348 | 0.317 to 0.388 |
-| a2' of the built network, 16 / 8 MS/s (p) | 0.724 / 0.698 | 0.726 / 0.697 | 0.748 / 0.718 | 0.716 / 0.693 | 0.660 to 0.760 |
-| DC input at half scale, 16 MS/s, % FS error | 0.00 | 0.00 | 0.26 | 0.26 | at most 2 |
+| DAC unit error sigma, 30 samples, extracted, % | 0.021 |  |  |  | at most 0.5 |
+| Comparator offset sigma, 30 samples, extracted, mV | 3.35 |  |  |  | at most 10 |
+| Outer quantizer threshold error, extracted comparators, mV (p) | 2.21 | 1.52 | 2.87 | 2.52 | at most 6 |
+| a1' of the built network, 16 / 8 MS/s (p) | 0.348 / 0.349 | 0.346 / 0.347 | 0.367 / 0.368 | 0.346 / 0.347 | 0.317 to 0.388 |
+| a2' of the built network, 16 / 8 MS/s (p) | 0.726 / 0.699 | 0.728 / 0.698 | 0.750 / 0.719 | 0.718 / 0.694 | 0.660 to 0.760 |
+| DC input at half scale, 16 MS/s, % FS error | 0.00 | 0.00 | 0.00 | 0.00 | at most 2 |
 | DC input at half scale, 8 MS/s, % FS error | 0.26 |  |  |  | at most 2 |
-| Supply current, 16 MS/s, mA | 0.315 | 0.348 | 0.187 | 0.317 | at most 1.2 at tt (stretch 0.8) |
-| Supply current, 8 MS/s, mA | 0.179 |  |  |  |  |
+| Supply current, 16 MS/s, mA | 0.317 | 0.350 | 0.189 | 0.319 | at most 1.2 at tt (stretch 0.8) |
+| Supply current, 8 MS/s, mA | 0.180 |  |  |  |  |
 | TRIM code chosen | 3 | 0 | 0 | 7 |  |
-| Loop delay to the quantizer input, 16 MS/s, Ts | 0.518 | 0.521 | 0.519 | 0.515 | 0.52 ± 0.02 (budget) |
+| Loop delay to the quantizer input, 16 MS/s, Ts | 0.518 | 0.521 | 0.520 | 0.515 | 0.52 ± 0.02 (budget) |
 | Loop delay to the quantizer input, 8 MS/s, Ts | 0.509 |  |  |  | 0.52 ± 0.02 (budget) |
-| OTA output range at half-scale DC, 16 MS/s, V | 0.32 to 0.72 | 0.34 to 0.71 | 0.32 to 0.71 | 0.32 to 0.72 | 0.2 to 0.8 (design target) |
+| OTA output range at half-scale DC, 16 MS/s, V | 0.33 to 0.71 | 0.34 to 0.71 | 0.34 to 0.69 | 0.32 to 0.72 | 0.2 to 0.8 (design target) |
 | Retiming and DWA check failures (p) | 0 | 0 | 0 | 0 | 0 |
 | Logic testbench failures, unknown outputs after reset | 0, 0 |  |  |  | 0, 0 |
 | Logic worst setup and hold slack, slow and fast corners, ns | 20.35, 0.157 |  |  |  | at least 0 |
@@ -91,11 +92,13 @@ each sigma from 30 draws has a standard error of about 13%.
 | DAC unit error sigma, 30 samples at tt, % | 0.0210 | 0.0222 | at most 0.5 |
 | OTA unity-gain frequency, 16 MS/s, tt / ss_hot / ss_cold / ff_cold, MHz | 81.7 / 63.7 / 62.0 / 106.2 | 99.6 / 77.4 / 74.4 / 130.2 | at least 60 |
 
-The drawn comparator decides later and draws more current than its schematic, because its
-latch nodes carry 11.7 fF of wiring. Its offset without mismatch comes from the wiring too,
+The drawn comparator decides later and draws more current than its schematic. Its latch
+nodes carry 11.7 fF of wiring each, which we take to be the cause (`doc/layout.md`). Its offset without mismatch comes from the wiring too,
 and is the same in all three instances, so it moves the three thresholds together (the
 middle threshold sits at +1.9 mV at tt in the run above). The core's schematic figures are
-from the layout notes.
+from the layout notes. The network bench holds the schematic network with the extracted DAC,
+whose wiring on the a and g nodes (45 and 34 fF) and bent units moved a1' down and a2' up by
+0.001 to 0.002 against the run of 317a009, which had the DAC's former schematic.
 
 ![core layout](doc/img/core_layout.png)
 ![comparator layout](doc/img/comparator_layout.png)
@@ -113,7 +116,8 @@ the end.
 
 | Run | Cores | Wall time, minutes | CPU-minutes | Verdict |
 |---|---|---|---|---|
-| 317a009, the run above | 8, nothing else running | 29.8 | 163 | SIGNOFF PASS on both configurations |
+| a15c0ec, the run above, with the drawn comparator and DAC | 8, nothing else running | 37.0 | 186 | SIGNOFF PASS on all four configurations |
+| 317a009, before the comparator and DAC were drawn | 8, nothing else running | 29.8 | 163 | SIGNOFF PASS on both configurations |
 | 317a009, the same commit | 2 (`taskset -c 0,1`, under which `nproc` gives 2), nothing else running | 84.2 | 159 | SIGNOFF PASS on both configurations, every figure equal to the 8-core run's |
 | 8d5b46d, comments changed since 317a009 | 8, nothing else running | 31.3 | 175 | SIGNOFF PASS on both configurations |
 | 458ca99, before the changes below | 8, nothing else running but a 26-second run of the core configuration in its first minute | 72.4 | 402 | SIGNOFF PASS on both configurations |
@@ -128,45 +132,61 @@ bc341cf, with 64 settling cycles, took 85 CPU-minutes on the day of the 317a009 
 sim signoff/zebdualrate.toml agree --corner tt` beside up to four other simulations) against 142 in
 the 458ca99 run, so the same work took about 1.7 times the CPU time in the 458ca99 run.
 
-CPU-minutes by bench and corner in the 8-core run of 317a009, from `scripts/cpu_profile.py`,
+The drawn comparators and DAC cost the run 7 minutes. The extracted comparator holds 45 MOS
+where its schematic holds 29, so every whole-modulator run carries 48 more, and two benches
+that ran at reltol 1e-3 (the model bench's short runs and the 8 MS/s DC run) stopped on the
+new trajectories and now run at 1e-4 with trtol=3 (design failure notes). The 8 MS/s DC run
+then takes 12 CPU-minutes. signoff starts the benches in the order of the locked rows, so it
+gets a slot only in the 17th minute, after the four 16 MS/s runs, and ends in the 31st, ten
+minutes after the agreement records, before the planted faults can start.
+
+CPU-minutes by bench and corner in the 8-core run of a15c0ec, from `scripts/cpu_profile.py`,
 which sampled the run's processes once a second, so each is counted up to its last sample. It
-counted the ngspice, vvp and Icarus processes, 157.5 of the 163.1 CPU-minutes that `.ci/run`
+counted the ngspice, vvp and Icarus processes, 179.6 of the 185.9 CPU-minutes that `.ci/run`
 reported. KLayout, Magic, Netgen, Yosys and OpenROAD are on its list too, and none of them
-showed in its samples (the logic flow took 75 CPU seconds when run alone). A planted fault's
-runs are counted apart. It never saw more than 8 simulators at once.
+showed in its samples. A planted fault's runs are counted apart. It never saw more than 8
+simulators at once.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Without corner | Minutes into the run |
 |---|---|---|---|---|---|---|
-| agree | 64.2 |  |  |  |  | 1 to 20 |
-| mod_dc_fast | 11.4 | 10.6 | 11.7 | 11.3 |  | 5 to 18 |
-| model | 3.6 | 3.7 | 3.7 | 3.6 |  | 1 to 6 |
-| model fault, clean and patched copies | 9.0 |  |  |  |  | 24 to 30 |
-| mod_dc_slow | 8.0 |  |  |  |  | 16 to 25 |
-| cmp_offset | 5.2 |  |  |  |  | 3 to 6 |
-| cmp_thresholds | 1.2 | 1.1 | 1.1 | 1.1 |  | 18 to 21 |
-| clocking_tb | 0.9 | 1.0 | 1.0 | 1.0 |  | 17 to 20 |
-| clocking_tb fault, clean and patched copies | 2.3 |  |  |  |  | 24 to 27 |
+| agree | 68.1 |  |  |  |  | 1 to 21 |
+| mod_dc_fast | 11.2 | 11.0 | 12.0 | 11.3 |  | 6 to 19 |
+| model | 4.4 | 4.4 | 4.8 | 4.5 |  | 1 to 7 |
+| mod_dc_slow | 12.2 |  |  |  |  | 17 to 31 |
+| model fault, clean and patched copies | 9.8 |  |  |  |  | 30 to 36 |
+| comparator configuration: cmp_offset |  |  |  |  | 7.1 | 35 to 37 |
+| cmp_offset | 6.4 |  |  |  |  | 3 to 7 |
+| cmp_thresholds | 1.4 | 1.3 | 1.4 | 1.5 |  | 19 to 23 |
+| clocking_tb | 1.0 | 1.1 | 1.1 | 0.9 |  | 18 to 21 |
+| clocking_tb fault, clean and patched copies | 2.1 |  |  |  |  | 30 to 33 |
 | outside signoff (pytest, layout) |  |  |  |  | 0.5 | 0 to 1 |
-| fault overload_count_early |  |  |  |  | 0.1 | 24 to 25 |
 | ota_stb | 0.0 | 0.0 | 0.0 | 0.0 |  | 3 to 4 |
-| logic_tb | 0.1 |  |  |  |  | 17 to 18 |
-| ota_ac | 0.0 | 0.0 | 0.0 | 0.0 |  | 3 to 4 |
-| core configuration: ota_ac |  |  |  |  | 0.0 | 29 to 30 |
-| dac_match | 0.0 |  |  |  |  | 5 to 6 |
-| bias_start | 0.0 |  | 0.0 |  |  | 3 to 4 |
-| network_ac | 0.0 |  | 0.0 |  |  | 18 to 19 |
-| all | | | | | 157.5 | |
+| fault overload_count_early |  |  |  |  | 0.1 | 30 to 31 |
+| ota_ac |  | 0.0 | 0.0 | 0.0 |  | 3 to 4 |
+| logic_tb | 0.0 |  |  |  |  | 18 to 19 |
+| dac configuration: dac_match |  |  |  |  | 0.0 | 36 to 37 |
+| dac_match | 0.0 |  |  |  |  | 6 to 7 |
+| network_ac | 0.0 | 0.0 |  |  |  | 19 to 20 |
+| bias_start |  | 0.0 |  |  |  | 3 to 4 |
+| core configuration: ota_ac |  |  |  |  | 0.0 | 36 to 37 |
+| logic_flow | 0.0 |  |  |  |  | 18 to 19 |
+| all | | | | | 179.6 | |
 
-The agreement records take 40% of the CPU time and set the critical path: each is a 544-cycle
-tone record of the whole modulator with the extracted core, and they ran at once from the
-first minute to the 20th. The four 16 MS/s DC runs ran from the 5th minute to the 18th and the
-8 MS/s run from the 16th to the 25th. The planted faults then took 6 minutes, most of it the
-direct-path fault, which runs the model bench at tt on a clean copy and on the patched one.
+The agreement records take 38% of the CPU time: each is a 544-cycle tone record of the whole
+modulator with the extracted core, comparators and DAC, and they ran at once from the first
+minute to the 21st. The four 16 MS/s DC runs ran from the 6th minute to the 19th and the 8 MS/s
+run from the 17th to the 31st. The planted faults then took 6 minutes, most of it the
+direct-path fault, which runs the model bench at tt on a clean copy and on the patched one,
+and the three block configurations took the last 2 minutes.
 
 On 2 cores make keeps no spare core, so the agreement bench runs its four records one after
-the other on its own core, from the 9th minute to the 72nd, while the other core takes the
-rest of the benches. The planted faults then ran from the 74th minute to the 84th, within the
-100 minutes that CI's limit of 120 leaves.
+the other on its own core, while the other core takes the rest of the benches. In the run of
+317a009 the records ran from the 9th minute to the 72nd and the planted faults from the 74th
+to the 84th, within the 100 minutes that CI's limit of 120 leaves. A 2-core run of 3046746
+(the circuits of a15c0ec) was stopped by hand after 50 minutes to free the machine for the
+8-core run, so the 2-core time of the drawn blocks is not measured. At the 186 CPU-minutes of
+the 8-core run and the ratio of 317a009's two runs (84 minutes for 159 CPU-minutes) it would
+be about 99 minutes, at the edge of those 100.
 
 ### The loop model and the output logic
 
@@ -190,19 +210,21 @@ flag, registers it, and raises an overload flag after eight equal full-scale cod
 testbench runs with its own stimulus and then around the loop model, and the stock OpenROAD
 flow routes it on the kit's standard cells.
 
-Four planted faults are caught: a DWA wiring slip by `clocking_tb`, direct-path resistors at
-the DAC units' width by the model row at tt (39.56 and 39.26 dB at 16 and 8 MS/s), an overload counter that fires a
-cycle early by `logic_tb`, and a missing MIM top-via row by LVS, all in the run above.
+Six planted faults are caught: a DWA wiring slip by `clocking_tb`, direct-path resistors at
+the DAC units' width by the model row at tt (38.37 and 38.19 dB at 16 and 8 MS/s), an overload
+counter that fires a cycle early by `logic_tb`, and by LVS a missing MIM top-via row in the
+core, a comparator latch gate strapped to its own drain and a DAC unit's leg repeated in the
+slot table, all in the run above.
 
 ![model spectrum](doc/img/model_spectrum_tt_fast.png)
 
 ### A tone on transistors
 
 The tone bench runs a -6 dBFS tone at one fifth of the band, 64 settling and 1024 decoded
-cycles, with the core as schematic: `make mod_tone CORNER=... RATE=...`, which is `signoff
-sim benches/tone.toml mod_tone_RATE --corner CORNER`. The runs below were made before the
-retiming latches were reworked (the tone bench's core is the schematic, so the new layout
-does not bear on them). Their SNDR comes from the Hann-window estimator of that time, which
+cycles: `make mod_tone CORNER=... RATE=...`, which is `signoff sim benches/tone.toml
+mod_tone_RATE --corner CORNER`, now with the drawn blocks extracted. The runs of the first
+table below were made with every block as schematic, before the retiming latches were
+reworked and before the comparator and DAC were drawn. Their SNDR comes from the Hann-window estimator of that time, which
 reads a coherent tone, as these are, correctly. An ideal four-level loop fed with the same
 sine (`model/ideal_loop.py --like`) is given beside each.
 
@@ -233,6 +255,28 @@ yp and yn).
 | tt | 8 MS/s | 060b7a2, 1e-3 | 50.34 | 51.13 | 0.181 | 0.32 to 0.69 |
 | tt, tone at bin 5 | 16 MS/s | 060b7a2, 1e-3 | 57.31 | 53.25 | 0.318 | 0.31 to 0.69 |
 | tt, tone at bin 9 | 16 MS/s | 060b7a2, 1e-3 | 52.44 | 52.08 | 0.318 | 0.32 to 0.68 |
+
+#### The drawn blocks against their schematics
+
+The same bench at tt, 16 MS/s, with the tone at 0, 45, 90 and 135 degrees, once with the
+extracted core, comparators and DAC (`make mod_tone CORNER=tt PHASES=0,45,90,135`, which is
+`signoff sim -j 4 benches/tone.toml mod_tone_fast --corner tt --at phase=0,45,90,135`) and once
+with their schematics (`benches/tone.toml` of 41f7ee0, which had no layout keys yet, on the
+same circuits; `make mod_tone ... VIEW=--schematic` makes the same runs now). The drawn runs are on 5b2adef's
+layouts. Each set is summed as the SNDR of the power means of tone and in-band error
+(`python3 scripts/sndr.py --rate fast --mean RUN/dout.txt ...`). Each ran one ngspice thread a
+record at the configuration's reltol of 1e-4, and none stopped.
+
+| Tone phase, degrees | 0 | 45 | 90 | 135 | Power mean | Supply current, mA | OTA output range, V | Delay to q, Ts |
+|---|---|---|---|---|---|---|---|---|
+| Extracted core, comparators and DAC, SNDR, dB | 52.26 | 52.28 | 50.83 | 46.75 | 49.86 | 0.318 | 0.30 to 0.71 | 0.513 |
+| Schematics, SNDR, dB | 51.98 | 50.59 | 50.10 | 49.41 | 50.42 | 0.315 | 0.31 to 0.70 | 0.513 |
+
+The drawn blocks read 0.56 dB below their schematics as power means. Single records scatter
+with a sigma of about 2.8 dB, so the power mean of four has one of about 1.4 dB, and the two
+sets do not differ by more than that scatter. In the drawn set the lower extremes of the two OTA
+outputs differ (yn reaches 0.30 V and yp 0.33 V), where the schematic set's lie within 0.02 V
+of each other. Its cause was not looked into.
 
 The spectrum is the tt run of 060b7a2:
 
@@ -274,7 +318,7 @@ OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and Python 3 wi
 run whose last line reads SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh
 machine:
 
-    make run     # the whole modulator at typical, 16 MS/s, half-scale DC input (11 CPU-minutes in the CI run of 317a009)
+    make run     # the whole modulator at typical, 16 MS/s, half-scale DC input (11 CPU-minutes in the CI run of a15c0ec)
     make test    # pytest, then `signoff run` on every configuration in signoff/, then the open items
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner (benches: ota_ac, ota_stb, bias_start,
@@ -307,7 +351,7 @@ at its reltol of 1e-4. Both work round faults of ngspice that stopped the whole-
 | logic/ | the output logic after DOUT in SystemVerilog, and its testbench in logic/tb/ |
 | flow/ | the script and settings that take the output logic through OpenROAD |
 | benches/ | ngspice testbenches, one per sign-off bench |
-| signoff/ | the configuration, the locked limits and the list of open items (`pending`) |
+| signoff/ | the configurations (the modulator and each drawn block), the locked limits and the list of open items (`pending`) |
 | scripts/ | decoding of the DOUT record, SNDR, the spectrum plot, the benches' clock, the cores of the command benches and the CPU profile of a run |
 | model/ | the loop model and its runner, the parameter extraction, loop coefficients, the network algebra and an ideal reference loop |
 | tests/ | pytest cases, their inputs in tests/cases/, planted faults |
@@ -316,10 +360,7 @@ at its reltol of 1e-4. Both work round faults of ngspice that stopped the whole-
 ## Open items
 
 `signoff/pending` lists every row and part that is not met or not built yet, with its reason,
-and `make test` prints it at the end. It holds the drawn comparator and the drawn DAC, whose
-locked rows have no configuration yet, so every bench simulates those two blocks as schematic.
-It also keeps the CI time's 30-minute aim open. Two 8-core runs of the same circuits took 29.8
-and 31.3 minutes, so the aim is met in one run of two and the run-to-run spread is larger than
-the margin. On 2 cores CI took 84 minutes, within the 100 that CI's limit leaves. The four
-agreement records set the critical path on 8 cores, and every block that is drawn from here on
-adds devices to the whole-modulator runs.
+and `make test` prints it at the end. It keeps the CI time's 30-minute aim open: with the drawn
+comparator and DAC the 8-core run took 37.0 minutes, and the 2-core time was not measured for
+them. The four agreement records and the 8 MS/s DC run, which signoff starts late, set the
+critical path on 8 cores.

@@ -125,6 +125,12 @@ of the comparator, gave every sample new draws, and 3.19 and 4.45 mV are two est
 draws each. Such an estimate has a standard error of about 13%, so the two sets together put
 the comparator's sigma near 3.9 mV, against the limit of 10 mV.
 
+The drawn cell and its figures beside the schematic's are in the layout notes. The first
+`signoff run` of its configuration had the ladder in this bench, and signoff judged the row
+only on the schematic, because the ladder has no layout. With the tap's equivalent in its
+place, the drawn cell's configuration gave 2.67 mV on the extracted cell and 3.35 mV with
+`--schematic`, each from its own 30 draws.
+
 ## Timestep too small
 
 Both benches first ran with a 2 to 5 ns step limit, and then they stopped with "timestep too

@@ -289,6 +289,50 @@ to VSS, with nearly equal sums).
 
 ### Results
 
+From `signoff run signoff/zebdualrate_comparator.toml` in the CI run of a15c0ec, which ends
+SIGNOFF PASS, and the schematic figures from the same bench with `--schematic` (`signoff sim -j
+3 signoff/zebdualrate_comparator.toml cmp_offset --corner tt --samples 30 --schematic`, and
+`--samples 0` for the runs without mismatch, on the circuits of 5b2adef).
+
+| Check or figure | Extracted | Schematic |
+|---|---|---|
+| DRC, the kit's KLayout deck with the latch-up rules | no violation (density and antenna rules not run) | |
+| LVS | 29 devices and 9 ports match | |
+| Area (comparator.area_um2) | 1157 µm² (34.6 x 33.5 µm) | |
+| Devices in the extracted netlist | 45 MOS (14 NMOS, 31 PMOS) | 29 MOS |
+| Wiring capacitance (comparator.wiring_fF) | 82 fF in 102 capacitors | |
+| Planted fault `comparator_latch_gate_swap` (XM8's gate on XP) | caught by LVS | |
+| Row comparator_offset_drawn, sigma of 30 samples | 2.67 mV (mean +2.48, range -2.58 to +7.42) | 3.35 mV (mean +0.46, range -4.98 to +7.02) |
+| Offset without mismatch | +1.62 mV | +0.02 mV |
+| Decision time at 1 mV, mean of 30 samples | 2.07 ns (2.11 at most) | 1.44 ns (1.48 at most) |
+| Current, mean of 30 samples | 2.70 µA | 2.08 µA |
+
+The extra 16 MOS are the pair fingers, which the extraction keeps one a device (16 against
+4), the two dummies, and the second finger of each device of XCKI. The decision takes 0.6 ns
+longer. XP and XN each carry 11.7 fF of wiring beside the small latch devices, which we take
+to be the cause, and the current rises with the charge of the wiring; no run without that
+wiring was made to check it. The decision still lies far inside the half period before
+the retiming latches take it. The 1.6 mV offset without mismatch comes from the wiring, since
+the schematic has none, and is common to the three instances. We have not traced it to one
+coupling. In the main configuration the middle quantizer threshold moves to +1.9 mV at tt and
+the outer threshold error to at most 2.9 mV (against 6).
+
+### Design failures
+
+#### Via enclosure at the kit cells' pins
+
+The first layout had 14 M2.c1 and V2.c1 errors: the 0.2 µm Metal2 stubs from the standard
+cells' pins ended only 0.005 µm past their vias, because the wire helper extends a line by half
+its width. Every stub now runs 0.15 µm past its vias at both ends.
+
+#### Heavy and uneven wiring
+
+The first layout had full-width tracks and TAIL tracks next to DA and DB, 100 fF of wiring and
+7 fF from TAIL to each of DA and DB (offset sigma 3.94 mV, decisions of 2.17 to 2.25 ns, 2.9 µA).
+The shared source bar, tracks as long as their partners' and an empty middle track brought it
+to 82 fF. One-sided stubs of XCKI's VDD and XMT's gate then still loaded XN 0.3 to 0.5 fF
+more than XP, and were made two-sided or moved onto the axis.
+
 
 ## DAC
 
@@ -332,4 +376,23 @@ same ten gate stubs. The price is that each N-side switch sits about 20 µm from
 end.
 
 ### Results
+
+From `signoff run signoff/zebdualrate_dac.toml` in the CI run of a15c0ec, which ends SIGNOFF
+PASS, and the schematic row from `signoff sim -j 2 signoff/zebdualrate_dac.toml dac_match
+--corner tt --samples 30 --schematic` on the circuits of 5b2adef.
+
+| Check or figure | Extracted | Schematic |
+|---|---|---|
+| DRC, the kit's KLayout deck with the latch-up rules | no violation (density and antenna rules not run) | |
+| LVS | 36 devices and 12 ports match | |
+| Area (dac.area_um2) | 36936 µm² (205.0 x 180.2 µm) | |
+| Devices in the extracted netlist | 24 MOS and 14 rppd (the 12 units and two dummies) | 24 MOS and 12 rppd |
+| Wiring capacitance (dac.wiring_fF) | 2406 fF, 1972 fF of it on the resistors' floating body nodes | |
+| Planted fault `dac_slot_leg_repeated` (unit 1's G leg twice in the slot table) | caught by LVS | |
+| Row dac_unit_error_drawn, sigma of 30 samples | 0.0210% | 0.0222% |
+
+The drive lines U0 to UB2 carry 43.1 to 43.6 fF each, against the 25 fF that the top level
+used to estimate for them. GP and GN carry 34 fF, 17 fF of it coupling GP to AP and GN to AN,
+and AP and AN 45 fF. The switch drop at tt is 0.09 to 0.10% of a unit on the extracted cell,
+as on the schematic.
 

@@ -77,7 +77,8 @@ source, so `pole_hz` is the pole of the adder node alone.
 
 The thresholds come from `cmp_thresholds` as CI runs it, with the 16 MHz clock, and the slow
 rate takes the same values. RATE does not reach the comparators, the ladder or the adder, and a
-comparator decides about 1.4 ns after the rising edge, long before the next edge in either rate.
+drawn comparator decides about 2.1 ns after the rising edge (1.4 ns as schematic), long before
+the next edge in either rate.
 
 The delays come from a short run of the whole modulator in each rate with a half-scale DC
 input, 8 settling and 20 decoded cycles. The code falls about every fourth cycle there, and
