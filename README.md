@@ -79,7 +79,9 @@ schematics.
 Each block's own row, on its extracted cell and on its schematic. The extracted figures are from
 the block configurations in the run above, the schematic ones from `signoff sim -j 3
 signoff/zebdualrate_comparator.toml cmp_offset --corner tt --samples 30 --schematic` and the
-same for the DAC's `dac_match`, on the circuits of 5b2adef. The kit draws each device's
+same for the DAC's `dac_match`, on the circuits of 5b2adef. The two offsets without mismatch
+come from the comparator's command with `--samples 0`, with and without `--schematic`, on the
+same circuits. The kit draws each device's
 mismatch in netlist order, so the extracted and the schematic cell get different draws, and
 each sigma from 30 draws has a standard error of about 13%.
 

@@ -291,8 +291,9 @@ to VSS, with nearly equal sums).
 
 From `signoff run signoff/zebdualrate_comparator.toml` in the CI run of a15c0ec, which ends
 SIGNOFF PASS, and the schematic figures from the same bench with `--schematic` (`signoff sim -j
-3 signoff/zebdualrate_comparator.toml cmp_offset --corner tt --samples 30 --schematic`, and
-`--samples 0` for the runs without mismatch, on the circuits of 5b2adef).
+3 signoff/zebdualrate_comparator.toml cmp_offset --corner tt --samples 30 --schematic`, on the
+circuits of 5b2adef). Both offsets without mismatch come from that command with `--samples 0`,
+with and without `--schematic`.
 
 | Check or figure | Extracted | Schematic |
 |---|---|---|
