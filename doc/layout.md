@@ -265,9 +265,8 @@ right-hand ones flipped. From the top down:
 | Pair row | XM1 to XM4 in halves of two 2 µm fingers, a dummy finger at each end |
 | Channel A | Metal3 tracks of INP, INN, REFP, REFN, DA and DB |
 | Tail and cross PMOS | XMT on the axis, XM5 and XM6 mirrored about it |
-| Latch NMOS | XM7 and XM8, and the resets XMR1 and XMR2, mirrored |
-| Channel B | XP, XN, CLKB, the supplies and the logic's nets |
-| Logic | the kit's own cell layouts: XCKI on the axis, XBP, XB2P and XSRN right of it, their mirror images XBN, XB2N and XSRP left, with ptaps between them |
+| Channel B | XP, XN, CLK, CLKB, OUTP, OUTN and the supplies |
+| Bottom band | XCKI on the axis, the resets XMR1 and XMR2 and the latch NMOS XM7 and XM8 mirrored beside it over ptap strips, then the kit's cells XBP, XB2P and XSRN to the right and their mirror images XBN, XB2N and XSRP to the left |
 
 ### Matching
 
