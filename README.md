@@ -24,8 +24,9 @@ The figures below come from one run, `.ci/run` on a clean clone of commit a15c0e
 empty HOME on the 8-core machine (CI time and CPU, below), which ran `signoff run` on all
 four configurations and ended SIGNOFF PASS for each: `signoff/zebdualrate.toml`,
 `signoff/zebdualrate_comparator.toml`, `signoff/zebdualrate_core.toml` and
-`signoff/zebdualrate_dac.toml`. Later commits change only documents, a test of the
-datasheet script and the list of open items. The core (OTA, RC network, rate and trim switches), the three comparators and the DAC are
+`signoff/zebdualrate_dac.toml`. Later commits change only documents, one source label
+of the datasheet script and its new test (pytest 172 passed on them), and the list of open
+items. The core (OTA, RC network, rate and trim switches), the three comparators and the DAC are
 their extracted layouts with capacitance only, and the bias, clocking, adder and ladder are
 schematics with junction areas and estimated wire loads. Limits are the specification's, except the rows
 marked (p), which are the project's own, and the OTA output range, whose 0.2 to 0.8 V is our
