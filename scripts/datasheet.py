@@ -29,7 +29,7 @@ SOURCES = {
     "cmp_offset": "extracted comparator, mismatch",
     "cmp_thresholds": "extracted comparators, schematic adder and ladder",
     "dac_match": "extracted DAC, mismatch",
-    "clocking_tb": "schematic, extracted DAC and comparator loads",
+    "clocking_tb": "schematic, extracted DAC on its outputs",
     "mod_dc_fast": "extracted core, comparators and DAC, other blocks schematic",
     "mod_dc_slow": "extracted core, comparators and DAC, other blocks schematic",
     "model": "model, parameters from the extracted and schematic blocks",
@@ -85,19 +85,24 @@ def number(value, digits=4):
     return f"{value:.{digits}g}" if abs(value) < 1000 else f"{value:.0f}"
 
 
-def read_values(run):
+def value_records(run):
+    """The records of a run's spec/values.csv."""
     path = run / "spec" / "values.csv"
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
-    values = {}
     with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            where = record["where"].split(",")[0].split()
-            corner, rate = where[0], None
-            for word in where[1:]:
-                if word.startswith("rate="):
-                    rate = word.split("=")[1]
-            values.setdefault(record["row"], {})[(corner, rate)] = record["value"]
+        return list(csv.DictReader(handle))
+
+
+def read_values(run):
+    values = {}
+    for record in value_records(run):
+        where = record["where"].split(",")[0].split()
+        corner, rate = where[0], None
+        for word in where[1:]:
+            if word.startswith("rate="):
+                rate = word.split("=")[1]
+        values.setdefault(record["row"], {})[(corner, rate)] = record["value"]
     return values
 
 
@@ -166,8 +171,8 @@ def block_tables(runs, schematic_runs):
         if report.get("verdict") != "PASS":
             raise DatasheetError(f"{config} did not end SIGNOFF PASS ({report.get('verdict')})")
         figures = report["figures"]
-        matched = re.match(r"(\d+) devices", next(item["text"] for item in report["checks"]["lvs"]["items"]
-                                                   if item["name"] == cell))
+        matched = re.match(r"(\d+) devices", next((item["text"] for item in report["checks"]["lvs"]["items"]
+                                                    if item["name"] == cell), ""))
         netlist = run / "netlists" / f"{cell}.spice"
         if not matched or not netlist.is_file():
             raise DatasheetError(f"{config}: no LVS count or no extracted netlist")
@@ -185,12 +190,8 @@ def block_tables(runs, schematic_runs):
 
 def flat_values(run, netlist):
     """{(row, where): value} of a run's spec/values.csv, for rows simulated on the given netlist."""
-    path = run / "spec" / "values.csv"
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    with open(path, newline="") as handle:
-        return {(record["row"], record["where"]): record["value"] for record in csv.DictReader(handle)
-                if record["netlist"] == netlist}
+    return {(record["row"], record["where"]): record["value"] for record in value_records(run)
+            if record["netlist"] == netlist}
 
 
 def main(argv=None):

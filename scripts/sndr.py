@@ -151,6 +151,13 @@ def analyse(samples, sample_rate_hz, band_hz, tone_bin=None):
     }
 
 
+def read_record(path, rate, band_rate=None):
+    """Analyse the record file at path; RecordError if there is none."""
+    if not path.is_file():
+        raise RecordError(f"no record at {path}")
+    return analyse_record(path.read_text(errors="replace"), rate, band_rate)
+
+
 def analyse_record(text, rate, band_rate=None):
     """Read a record and analyse its cycles after settling at the rate's sample rate and band."""
     header, ones = read_full_record(text)
@@ -204,9 +211,7 @@ def main(argv=None):
 
     path = Path(args.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "dout.txt")
     try:
-        if not path.is_file():
-            raise RecordError(f"no record at {path}")
-        result = analyse_record(path.read_text(errors="replace"), args.rate, args.band_rate)
+        result = read_record(path, args.rate, args.band_rate)
     except (RecordError, SpectrumError) as error:
         print(f"sndr: {path}: {error}", file=sys.stderr)
         return 1
@@ -226,9 +231,7 @@ def print_mean(paths, rate, band_rate):
     for name in paths:
         path = Path(name)
         try:
-            if not path.is_file():
-                raise RecordError(f"no record at {path}")
-            results.append(analyse_record(path.read_text(errors="replace"), rate, band_rate))
+            results.append(read_record(path, rate, band_rate))
         except (RecordError, SpectrumError) as error:
             print(f"sndr: {path}: {error}", file=sys.stderr)
             return 1

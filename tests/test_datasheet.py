@@ -59,3 +59,13 @@ def test_block_run_missing_fails(tmp_path):
     (tmp_path / "zebdualrate_core" / "report.json").unlink()
     with pytest.raises(datasheet.DatasheetError, match="missing"):
         datasheet.block_tables(tmp_path, [])
+
+
+def test_block_without_its_lvs_item_fails(tmp_path):
+    all_blocks(tmp_path)
+    path = tmp_path / "zebdualrate_dac" / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["lvs"]["items"] = []
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match="no LVS count"):
+        datasheet.block_tables(tmp_path, [])

@@ -104,7 +104,7 @@ silent in transient.
 | Worst setup slack, slow and fast corners | 20.35 |  |  |  | ns | at least 0 | routed logic, OpenROAD |
 | Worst hold slack, slow and fast corners | 0.157 |  |  |  | ns | at least 0 | routed logic, OpenROAD |
 | Detailed-route violations | 0 |  |  |  |  | at most 0 | routed logic, OpenROAD |
-| Retiming, DWA rotation and switch drive against the expected codes, every corner (p) | 0 | 0 | 0 | 0 |  | at most 0 | schematic, extracted DAC and comparator loads |
+| Retiming, DWA rotation and switch drive against the expected codes, every corner (p) | 0 | 0 | 0 | 0 |  | at most 0 | schematic, extracted DAC on its outputs |
 | Loop-filter coefficient a1' of the built network with the corner's trim code, both rates (16 / 8 MS/s) (p) | 0.3481 / 0.349 | 0.3457 / 0.3467 | 0.3674 / 0.3684 | 0.3459 / 0.3468 |  | at least 0.317, at most 0.388 | schematic network, extracted DAC |
 | Loop-filter coefficient a2' of the built network with the corner's trim code, both rates (16 / 8 MS/s) (p) | 0.7257 / 0.6985 | 0.7279 / 0.6979 | 0.75 / 0.7192 | 0.7178 / 0.6939 |  | at least 0.66, at most 0.76 | schematic network, extracted DAC |
 | Largest error of the outer quantizer thresholds against -60 and +60 mV in the loop's conditions (p) | 2.214 | 1.522 | 2.869 | 2.519 | mV | at most 6 | extracted comparators, schematic adder and ladder |
