@@ -143,24 +143,27 @@ and the fixed mismatch draw on (`python3 model/run_model.py --params PARAMS --ra
 
 ![model spectrum](img/model_spectrum_tt_fast.png)
 
-The same tone on transistors at tt, 16 MS/s, 1024 cycles, with the core as schematic
-(`make mod_tone CORNER=tt` on commit 060b7a2, whose tone bench ran at reltol 1e-3; README,
-"A tone on transistors", has the other corners):
+SNDR of that tone on transistors with the drawn core, comparators and DAC, tt, 16 MS/s, four
+1024-cycle records at tone phases 0, 45, 90 and 135 degrees (`make mod_tone CORNER=tt
+PHASES=0,45,90,135` on the circuits and layouts of 5b2adef, which are those shipped, at the
+configuration's reltol of 1e-4; the power mean is that of tone and in-band error over the four
+records, `python3 scripts/sndr.py --rate fast --mean`; README, "The drawn blocks against their
+schematics"):
 
-![tone spectrum on transistors](img/tone_spectrum_tt_fast.png)
+| Tone phase, degrees | 0 | 45 | 90 | 135 | Power mean |
+|---|---|---|---|---|---|
+| SNDR, dB | 52.26 | 52.28 | 50.83 | 46.75 | 49.86 |
 
-SNDR of that tone on transistors, one 1024-cycle record at each setting (source: schematic,
-the core as schematic too; a record scatters by about 2 dB; `make mod_tone CORNER=... RATE=...`,
-commit and reltol as given; the README's "A tone on transistors" has the ideal loop beside
-each):
+The four records span 5.5 dB with the tone phase alone. No tone record of the drawn circuit
+was made at the other corners or at 8 MS/s. There the model rows of the Performance table
+stand, and the agreement row compares model and transistors at tt, 16 MS/s.
 
-| Setting | 16 MS/s, dB | 8 MS/s, dB | Run |
-|---|---|---|---|
-| tt | 54.43 | 50.34 | 060b7a2, reltol 1e-3 |
-| tt | 53.9 | | 193cbf6, reltol 1e-4 |
-| ss_hot | 53.69 | | 060b7a2, reltol 1e-3 |
-| ss_cold | 51.24 | | ea0b3e6, reltol 1e-4 (at 1e-3 the run stopped) |
-| ff_cold | 50.12 | | 060b7a2, reltol 1e-3 |
+The spectrum below is of an earlier circuit, which is no longer shipped: every block as
+schematic, before the retiming latches were reworked and before the comparator and DAC were
+drawn (`make mod_tone CORNER=tt` on commit 060b7a2, reltol 1e-3). No spectrum of the drawn
+circuit is given.
+
+![tone spectrum of an earlier circuit, on transistors](img/tone_spectrum_tt_fast.png)
 
 SNDR against input level from the model (`make sndr_level`, sweep notes):
 
