@@ -80,11 +80,14 @@ flow:
 pytest: setup
 	$(PYTHON) -m pytest -q
 
-# build/ is not committed, so the drawn blocks are drawn before every sign-off run
-layout:
+# build/ is not committed, so the drawn blocks are drawn before every sign-off run. The kit's
+# deck in signoff's DRC passes an N+ active with one end near a tie, so LU.b is read part by
+# part here (scripts/latchup.py), and a part out of reach stops the run.
+layout: setup
 	klayout -b -r layout/core.py
 	klayout -b -r layout/comparator.py
 	klayout -b -r layout/dac.py
+	$(PYTHON) scripts/latchup.py build/gds/core.gds build/gds/comparator.gds build/gds/dac.gds
 
 # one lock file a spare core, shared by every bench of the run
 cores:

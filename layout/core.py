@@ -360,6 +360,15 @@ for index, (source, gate, drain) in enumerate(switches):
 
 ptap_y = switch_y + w / ng + 0.67 + 1.0
 ptap_top = tap_strip("ptap1", X0, XA + COLS * UNIT_PITCH, ptap_y, "VSS")
+# A switch's active is 20 um tall, so the strip above alone leaves its lower end more than 20 um
+# from a substrate tie (latch-up rule LU.b). A tap column in every gap and at both ends, its
+# Metal1 joined to the strip's, keeps each part within 4.5 um of one, and gives every switch the
+# same neighbours.
+column_top = ptap_y - 0.4  # Activ space to the strip
+for index in range(len(switches) + 1):
+    cx = XA + 4.0 + 0.405 - 4.5 + index * 9.0  # halfway between two switch actives (0.81 wide)
+    pcell("ptap1", {"w": "0.78u", "l": f"{column_top - switch_y:g}u"}, pya.DTrans(cx - 0.39, switch_y))
+    rect("Metal1", cx - 0.25, column_top - 1.0, cx + 0.25, ptap_y + 0.4)
 
 # ---------------------------------------------------------------- OTA NMOS, faced up onto channel 2
 nmos_finger = max(w / ng for key, (model, w, l, ng) in MOS.items() if model == "nmos" and key != "SWITCH")

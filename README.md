@@ -24,9 +24,11 @@ The figures below come from one run, `.ci/run` on a clean clone of commit a15c0e
 empty HOME on the 8-core machine (CI time and CPU, below), which ran `signoff run` on all
 four configurations and ended SIGNOFF PASS for each: `signoff/zebdualrate.toml`,
 `signoff/zebdualrate_comparator.toml`, `signoff/zebdualrate_core.toml` and
-`signoff/zebdualrate_dac.toml`. Later commits change only documents, one source label
-of the datasheet script and its new test (pytest 172 passed on them), and the list of open
-items. The core (OTA, RC network, rate and trim switches), the three comparators and the DAC are
+`signoff/zebdualrate_dac.toml`. Later commits change documents, one source label of the
+datasheet script and its new test (pytest 172 passed on them) and the list of open items, and
+then the core's layout: it gained substrate-tie columns between its bank switches
+(`doc/layout.md`), which moved its extracted wiring capacitance by 1.8 fF of 5176 fF. The run
+above was made before those columns. The core (OTA, RC network, rate and trim switches), the three comparators and the DAC are
 their extracted layouts with capacitance only, and the bias, clocking, adder and ladder are
 schematics with junction areas and estimated wire loads. Limits are the specification's, except the rows
 marked (p), which are the project's own, and the OTA output range, whose 0.2 to 0.8 V is our
@@ -266,7 +268,7 @@ extracted core, comparators and DAC (`make mod_tone CORNER=tt PHASES=0,45,90,135
 `signoff sim -j 4 benches/tone.toml mod_tone_fast --corner tt --at phase=0,45,90,135`) and once
 with their schematics (`benches/tone.toml` of 41f7ee0, which had no layout keys yet, on the
 same circuits; `make mod_tone ... VIEW=--schematic` makes the same runs now). The drawn runs are on 5b2adef's
-layouts. Each set is summed as the SNDR of the power means of tone and in-band error
+layouts, before the core gained its substrate-tie columns. Each set is summed as the SNDR of the power means of tone and in-band error
 (`python3 scripts/sndr.py --rate fast --mean RUN/dout.txt ...`). Each ran one ngspice thread a
 record at the configuration's reltol of 1e-4, and none stopped.
 
@@ -329,7 +331,8 @@ cmp_offset, cmp_thresholds, dac_match, clocking_tb, network_ac, mod_dc_fast, mod
 agree). `model` runs the block simulations that give the loop model its parameters at the
 corner and then the model in both rates (`doc/model.md`, `doc/model_params.md`), and `agree`
 compares the model with four transistor records at tt.
-`make layout` draws the core, the comparator and the DAC (build/gds/, not committed). `make logic` runs the output
+`make layout` draws the core, the comparator and the DAC (build/gds/, not committed) and
+reads the latch-up rule LU.b on them part by part (`scripts/latchup.py`, `doc/layout.md`). `make logic` runs the output
 logic's testbench in Icarus and `make flow` takes the logic through the stock OpenROAD flow
 (`doc/logic.md`). Outside CI, `make mod_tone`
 runs the tone bench (CORNER, RATE=fast or slow, PHASES=0,45,90,135 for one run a tone phase,
@@ -355,7 +358,7 @@ at its reltol of 1e-4. Both work round faults of ngspice that stopped the whole-
 | flow/ | the script and settings that take the output logic through OpenROAD |
 | benches/ | ngspice testbenches, one per sign-off bench |
 | signoff/ | the configurations (the modulator and each drawn block), the locked limits and the list of open items (`pending`) |
-| scripts/ | decoding of the DOUT record, SNDR, the spectrum plot, the benches' clock, the cores of the command benches and the CPU profile of a run |
+| scripts/ | decoding of the DOUT record, SNDR, the latch-up reading of the drawn cells, the spectrum plot, the benches' clock, the cores of the command benches and the CPU profile of a run |
 | model/ | the loop model and its runner, the parameter extraction, loop coefficients, the network algebra and an ideal reference loop |
 | tests/ | pytest cases, their inputs in tests/cases/, planted faults |
 | doc/ | design notes, design review, design failures |

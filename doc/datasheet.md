@@ -145,7 +145,8 @@ and the fixed mismatch draw on (`python3 model/run_model.py --params PARAMS --ra
 
 SNDR of that tone on transistors with the drawn core, comparators and DAC, tt, 16 MS/s, four
 1024-cycle records at tone phases 0, 45, 90 and 135 degrees (`make mod_tone CORNER=tt
-PHASES=0,45,90,135` on the circuits and layouts of 5b2adef, which are those shipped, at the
+PHASES=0,45,90,135` on the circuits and layouts of 5b2adef, before the core gained its
+substrate-tie columns, which moved its extracted wiring capacitance by 0.04%, at the
 configuration's reltol of 1e-4; the power mean is that of tone and in-band error over the four
 records, `python3 scripts/sndr.py --rate fast --mean`; README, "The drawn blocks against their
 schematics"):

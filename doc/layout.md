@@ -14,6 +14,14 @@ Each drawn block has its own configuration (`signoff/zebdualrate_core.toml`,
 capacitance-only extraction, its own row and a planted layout fault, and the main
 configuration simulates all three extracted at every corner.
 
+The sign-off DRC runs the kit's KLayout deck, whose latch-up rule LU.b (no part of an N+
+active outside NWell more than 20 µm from a substrate tie) flags an active only when no part
+of it comes within 20 µm of a tie. `make layout` therefore also runs `scripts/latchup.py` on
+the three cells, which grows every contacted p+ tap by 20 µm and reports each piece of N+
+active left outside; a piece out of reach stops the run. Its cases and a planted fault, the
+core's tap columns left out, are in `tests/test_latchup.py`. It finds no piece out of reach in
+any of the three cells as drawn now.
+
 ## Core
 
 The cell `core` holds the OTA inside its RC network, with the rate and trim switches of the
@@ -37,7 +45,7 @@ The cell is built in horizontal bands, from the bottom up:
 | MIM array | C1 and C2 (both sides, fast and slow banks) in 16 columns, each holding half a base as one MIM and a stack of trim units, inside four dummy MIMs |
 | Channel 1 | Metal3 tracks of the bank nodes, GP, GN, AP, AN, YP, YN, RSL and T0 to T2 |
 | Bank switches | 28 NMOS switches of one 20 µm finger, fast banks over the left half of the array, slow banks over the right half |
-| Substrate tap | one ptap strip for the switches and the OTA NMOS |
+| Substrate tap | one ptap strip for the switches and the OTA NMOS, and a ptap column in each gap between switches and at both ends of their row, joined to the strip on Metal1 |
 | OTA NMOS | loads, cascodes, second stage, cascode bias and CMFB devices, then the Miller resistors |
 | Channel 2 | Metal3 tracks of the OTA nets |
 | OTA PMOS | bias mirrors, tail, input pair and output devices in one well, the CMFB pair in its own well on CTAIL, then the OTA's MIM capacitors |
@@ -239,6 +247,16 @@ reports the same.
 With the input pair in 20 µm fingers (four a device), the PMOS row grew to 20 µm, and DRC found
 14 LU.a errors: P+ active more than 20 µm from the ntap strip above the row. The pair now has
 10 µm fingers (eight a device), which keeps every PMOS within reach of that one strip.
+
+#### Switch ends beyond the latch-up distance
+
+With one ptap strip above the bank switches, the lower 1.67 µm of each switch's 20 µm active
+lay more than 20 µm from a tie: 28 LU.b misses, one a switch, which the kit's deck in the
+sign-off DRC passes because the upper end of each active is close to the strip. A ptap column
+between every two switches and at both ends of the row now keeps every part within 4.5 µm of a
+tie. The columns moved the core's extracted wiring capacitance by 1.8 fF of 5176 fF, at most
+0.12 fF on one capacitor (`signoff extract signoff/zebdualrate_core.toml core` with and
+without them).
 
 #### Dummy bridges short of a long dummy plate
 
