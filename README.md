@@ -20,15 +20,12 @@ ngspice subcircuit on the kit's sg13_lv MOS, rppd resistors and cap_cmim capacit
 
 ## Results
 
-The figures below come from one run, `.ci/run` on a clean clone of commit a15c0ec with an
+The figures below come from one run, `.ci/run` on a clean clone of commit 28f9771 with an
 empty HOME on the 8-core machine (CI time and CPU, below), which ran `signoff run` on all
 four configurations and ended SIGNOFF PASS for each: `signoff/zebdualrate.toml`,
 `signoff/zebdualrate_comparator.toml`, `signoff/zebdualrate_core.toml` and
-`signoff/zebdualrate_dac.toml`. Later commits change documents, one source label of the
-datasheet script and its new test (pytest 172 passed on them) and the list of open items, and
-then the core's layout: it gained substrate-tie columns between its bank switches
-(`doc/layout.md`), which moved its extracted wiring capacitance by 1.8 fF of 5176 fF. The run
-above was made before those columns. The core (OTA, RC network, rate and trim switches), the three comparators and the DAC are
+`signoff/zebdualrate_dac.toml`. Later commits change only documents and the list of open
+items. The core (OTA, RC network, rate and trim switches), the three comparators and the DAC are
 their extracted layouts with capacitance only, and the bias, clocking, adder and ladder are
 schematics with junction areas and estimated wire loads. Limits are the specification's, except the rows
 marked (p), which are the project's own, and the OTA output range, whose 0.2 to 0.8 V is our
@@ -36,10 +33,10 @@ design target from the level plan, not a requirement. `doc/datasheet.md` has eve
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Model SNDR, lowest of ten draws, 16 / 8 MS/s, dB | 48.38 / 48.94 | 47.81 / 48.94 | 48.94 / 48.97 | 48.85 / 48.99 | at least 46 (stretch 50) |
-| Model SNDR, power mean of ten draws, 16 / 8 MS/s, dB | 50.71 / 50.94 | 50.77 / 51.01 | 51.29 / 51.35 | 51.16 / 51.28 |  |
-| Agreement, in-band error power, model against transistors, dB | 0.61 |  |  |  | at most 3 |
-| OTA unity-gain frequency, 16 MS/s, extracted, MHz | 81.7 | 63.7 | 62.0 | 106.2 | at least 60 |
+| Model SNDR, lowest of ten draws, 16 / 8 MS/s, dB | 48.38 / 48.94 | 47.81 / 48.55 | 48.94 / 48.97 | 48.85 / 48.99 | at least 46 (stretch 50) |
+| Model SNDR, power mean of ten draws, 16 / 8 MS/s, dB | 50.71 / 50.94 | 50.75 / 50.83 | 51.28 / 51.38 | 51.16 / 51.28 |  |
+| Agreement, in-band error power, model against transistors, dB | 0.67 |  |  |  | at most 3 |
+| OTA unity-gain frequency, 16 MS/s, extracted, MHz | 81.7 | 63.8 | 62.0 | 106.3 | at least 60 |
 | OTA DC gain, 16 / 8 MS/s, extracted, dB | 61.4 / 62.0 | 57.5 / 58.2 | 63.3 / 63.2 | 62.7 / 63.3 | at least 50 |
 | Differential phase margin, 16 / 8 MS/s, extracted, deg | 68.6 / 55.0 | 72.6 / 58.7 | 73.8 / 58.0 | 63.5 / 50.3 | at least 45 |
 | CMFB phase margin, 16 / 8 MS/s, extracted, deg | 63.1 / 56.5 | 62.9 / 57.7 | 65.2 / 57.5 | 61.3 / 54.0 | at least 45 |
@@ -75,16 +72,16 @@ schematics.
 
 | Block | Area, µm² | Devices, extracted | Devices, matched by LVS | Wiring, fF | Planted fault, caught by |
 |---|---|---|---|---|---|
-| core | 118 352 (278.2 x 425.4 µm) | 191 | 106 | 5176 | a MIM top-via row left out, LVS |
+| core | 118 352 (278.2 x 425.4 µm) | 191 | 106 | 5174 | a MIM top-via row left out, LVS |
 | comparator | 1 157 (34.6 x 33.5 µm) | 45 | 29 | 82 | a latch gate strapped to its own drain, LVS |
 | dac | 36 936 (205.0 x 180.2 µm) | 38 | 36 | 2406 | one unit's leg repeated in the slot table, LVS |
 
 Each block's own row, on its extracted cell and on its schematic. The extracted figures are from
 the block configurations in the run above, the schematic ones from `signoff sim -j 3
 signoff/zebdualrate_comparator.toml cmp_offset --corner tt --samples 30 --schematic` and the
-same for the DAC's `dac_match`, on the circuits of 5b2adef. The two offsets without mismatch
+same for the DAC's `dac_match`, on the circuits of 28f9771. The two offsets without mismatch
 come from the comparator's command with `--samples 0`, with and without `--schematic`, on the
-same circuits. The kit draws each device's
+circuits of 5b2adef, whose comparator is the same. The kit draws each device's
 mismatch in netlist order, so the extracted and the schematic cell get different draws, and
 each sigma from 30 draws has a standard error of about 13%.
 
@@ -95,7 +92,7 @@ each sigma from 30 draws has a standard error of about 13%.
 | Comparator decision time at 1 mV, mean of 30 samples, ns | 2.07 | 1.44 | 5 (budget) |
 | Comparator current, mean of 30 samples, µA | 2.70 | 2.08 | |
 | DAC unit error sigma, 30 samples at tt, % | 0.0210 | 0.0222 | at most 0.5 |
-| OTA unity-gain frequency, 16 MS/s, tt / ss_hot / ss_cold / ff_cold, MHz | 81.7 / 63.7 / 62.0 / 106.2 | 99.6 / 77.4 / 74.4 / 130.2 | at least 60 |
+| OTA unity-gain frequency, 16 MS/s, tt / ss_hot / ss_cold / ff_cold, MHz | 81.7 / 63.8 / 62.0 / 106.3 | 99.6 / 77.4 / 74.4 / 130.2 | at least 60 |
 
 The drawn comparator decides later and draws more current than its schematic. Its latch
 nodes carry 11.7 fF of wiring each, which we take to be the cause (`doc/layout.md`). Its offset without mismatch comes from the wiring too,
@@ -121,7 +118,9 @@ the end.
 
 | Run | Cores | Wall time, minutes | CPU-minutes | Verdict |
 |---|---|---|---|---|
-| a15c0ec, the run above, with the drawn comparator and DAC | 8, nothing else running | 37.0 | 186 | SIGNOFF PASS on all four configurations |
+| 28f9771, the run above, the core with its substrate-tie columns | 8, nothing else running | 46.5 | 243 | SIGNOFF PASS on all four configurations |
+| 698bce7, the circuits and layouts of a15c0ec | 8, nothing else running | 41.8 | 216 | SIGNOFF PASS on all four configurations |
+| a15c0ec, with the drawn comparator and DAC | 8, nothing else running | 37.0 | 186 | SIGNOFF PASS on all four configurations |
 | 317a009, before the comparator and DAC were drawn | 8, nothing else running | 29.8 | 163 | SIGNOFF PASS on both configurations |
 | 317a009, the same commit | 2 (`taskset -c 0,1`, under which `nproc` gives 2), nothing else running | 84.2 | 159 | SIGNOFF PASS on both configurations, every figure equal to the 8-core run's |
 | 8d5b46d, comments changed since 317a009 | 8, nothing else running | 31.3 | 175 | SIGNOFF PASS on both configurations |
@@ -193,6 +192,13 @@ to the 84th, within the 100 minutes that CI's limit of 120 leaves. A 2-core run 
 the 8-core run and the ratio of 317a009's two runs (84 minutes for 159 CPU-minutes) it would
 be about 99 minutes, at the edge of those 100.
 
+698bce7 and 28f9771 ran the circuits of a15c0ec, 28f9771 with the core's substrate-tie columns
+(1.8 fF less wiring), and took 16% and 30% more CPU time than a15c0ec. The cause was not looked
+into; as above, the same work has taken up to 1.7 times the CPU time on this machine on
+different days. No work was done against it here. At the 243 CPU-minutes of the 28f9771 run, a
+2-core run at the same CPU time would take at least 121 minutes, above CI's limit of 120; the 2-core time of these
+commits was not measured.
+
 ### The loop model and the output logic
 
 The model (`model/loop.sv`, `doc/model.md`) is a real-number SystemVerilog description of the
@@ -219,7 +225,8 @@ Six planted faults are caught: a DWA wiring slip by `clocking_tb`, direct-path r
 the DAC units' width by the model row at tt (38.37 and 38.19 dB at 16 and 8 MS/s), an overload
 counter that fires a cycle early by `logic_tb`, and by LVS a missing MIM top-via row in the
 core, a comparator latch gate strapped to its own drain and a DAC unit's leg repeated in the
-slot table, all in the run above.
+slot table, all in the run above. A seventh, the core's substrate-tie columns left out, is
+caught by `scripts/latchup.py` in pytest: 28 parts of N+ active beyond 20 µm of a tie.
 
 ![model spectrum](doc/img/model_spectrum_tt_fast.png)
 
@@ -367,6 +374,6 @@ at its reltol of 1e-4. Both work round faults of ngspice that stopped the whole-
 
 `signoff/pending` lists every row and part that is not met or not built yet, with its reason,
 and `make test` prints it at the end. It keeps the CI time's 30-minute aim open: with the drawn
-comparator and DAC the 8-core run took 37.0 minutes, and the 2-core time was not measured for
-them. The four agreement records and the 8 MS/s DC run, which signoff starts late, set the
+comparator and DAC the 8-core run took 37.0 minutes at best (a15c0ec) and 46.5 minutes in the
+run above, and the 2-core time was not measured for them. The four agreement records and the 8 MS/s DC run, which signoff starts late, set the
 critical path on 8 cores.

@@ -115,17 +115,19 @@ assumed, and it is most of the drop in the unity-gain frequency below.
 
 ### Results
 
-From `signoff run -j 2 signoff/zebdualrate_core.toml` on the layout built by
-`klayout -b -r layout/core.py`, which ends SIGNOFF PASS. Extraction is capacitance only.
+From `signoff run signoff/zebdualrate_core.toml` in the CI run of 28f9771 (`.ci/run` on a
+clean clone), which ends SIGNOFF PASS, and `scripts/latchup.py` in the same run. Extraction is
+capacitance only.
 
 | Check or figure | Result |
 |---|---|
 | DRC, the kit's KLayout deck with the maximal rules | no violation (density and antenna rules not run) |
+| LU.b part by part (`scripts/latchup.py`) | no part of an N+ active more than 20 µm from a tie |
 | LVS | 106 devices and 16 ports match, after parallel parts are merged |
 | Area (core.area_um2) | 118352 µm² (278.2 x 425.4 µm) |
-| Extracted wiring capacitance (core.wiring_fF) | 5176 fF |
+| Extracted wiring capacitance (core.wiring_fF) | 5174 fF |
 | Planted fault `mim_topvia_row_missing` | caught by LVS |
-| Row core_ota_ugf_fast, extracted | 81.7, 63.7, 62.0 and 106.3 MHz at tt, ss_hot, ss_cold and ff_cold (at least 60) |
+| Row core_ota_ugf_fast, extracted | 81.7, 63.8, 62.0 and 106.3 MHz at tt, ss_hot, ss_cold and ff_cold (at least 60) |
 
 The extracted netlist holds 1.8 devices for every device that LVS matches, against 5.7 with the
 straight segments, unit MIMs and narrow fingers of commit 119fbd0. Both columns are counted in
@@ -139,7 +141,7 @@ is the same netlist as the run's `build/signoff/zebdualrate_core/netlists/core.s
 | cap_cmim | 222 | 82 |
 | All devices | 600 | 191 |
 | Wiring capacitors | 1729 | 826 |
-| Wiring capacitance, fF | 5522 | 5176 |
+| Wiring capacitance, fF | 5522 | 5174 |
 
 The 16 MS/s DC run of the whole modulator at tt (`signoff sim -j 2 signoff/zebdualrate.toml
 mod_dc_fast --corner tt`) took 8.5 CPU-minutes on this layout and 12.2 on a copy of 119fbd0,
@@ -193,15 +195,15 @@ Against the layout of 119fbd0 (the same network_ac command on a copy of that com
 by 0.005 to 0.006 at 16 MS/s and by 0.002 to 0.003 at 8 MS/s, because the input units' ends
 add to Cp on node a, and a1' moved by less than 0.001.
 
-Of the 5176 fF, 3662 fF lie between signal nets and VSS or VDD (VSS is also the substrate), and
+Of the 5174 fF, 3660 fF lie between signal nets and VSS or VDD (VSS is also the substrate), and
 1509 fF between signal nets. The loads on the loop nodes, summed from
 `build/signoff/zebdualrate_core/netlists/core.spice` of the same run:
 
 | Net | Total, fF | To VSS, fF | Largest couplings, fF |
 |---|---|---|---|
 | GP | 195 | 54 | AP 39, C1P's fast 2 Cu trim plate 17, VINP 16 |
-| GN | 194 | 48 | AN 36, C1N's fast 2 Cu trim plate 17, VINN 15 |
-| AP | 333 | 104 | YP 48, AN 39, GP 39 |
+| GN | 193 | 48 | AN 36, C1N's fast 2 Cu trim plate 17, VINN 15 |
+| AP | 333 | 103 | YP 48, AN 39, GP 39 |
 | AN | 320 | 100 | YN 43, AP 39, GN 36 |
 | YP | 233 | 75 | AP 48, YN 28 |
 | YN | 240 | 71 | AN 43, YP 28 |
