@@ -352,8 +352,9 @@ for cap in ("C2N", "C2P", "C1N", "C1P"):
 
 model, w, l, ng = MOS["SWITCH"]
 switch_y = ch1.top + 1.0 + 1.44
+SWITCH_X0, SWITCH_PITCH = XA + 4.0, 9.0
 for index, (source, gate, drain) in enumerate(switches):
-    pins, _ = mos(model, w, l, ng, XA + 4.0 + index * 9.0, switch_y)
+    pins, _ = mos(model, w, l, ng, SWITCH_X0 + index * SWITCH_PITCH, switch_y)
     for terminal, net in zip("DGS", (drain, gate, source)):
         stack(pins[terminal].x, pins[terminal].y, "Metal1", "Metal2")
         ch1.pin(net, pins[terminal].x, pins[terminal].y, "Metal2")
@@ -366,7 +367,7 @@ ptap_top = tap_strip("ptap1", X0, XA + COLS * UNIT_PITCH, ptap_y, "VSS")
 # same neighbours.
 column_top = ptap_y - 0.4  # Activ space to the strip
 for index in range(len(switches) + 1):
-    cx = XA + 4.0 + 0.405 - 4.5 + index * 9.0  # halfway between two switch actives (0.81 wide)
+    cx = SWITCH_X0 + 0.405 + (index - 0.5) * SWITCH_PITCH  # halfway between two switch actives (0.81 wide)
     pcell("ptap1", {"w": "0.78u", "l": f"{column_top - switch_y:g}u"}, pya.DTrans(cx - 0.39, switch_y))
     rect("Metal1", cx - 0.25, column_top - 1.0, cx + 0.25, ptap_y + 0.4)
 
